@@ -1,0 +1,81 @@
+# ============================================================================
+# Makefile            Jaspur build, simulation and tests
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON    ?= python3
+
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all deps netlist rtl sim test clean sequencer-bench
+
+all: netlist rtl
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem writes the top level as a commented subcircuit, so the markers are
+# restored here for the decks and signoff.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.xschem.spice $(CURDIR)/$<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/xschem/$*.xschem.spice > $@.tmp
+	grep -q '^\.subckt $* ' $@.tmp
+	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Sequencer for co-simulation
+# ----------------------------------------------------------------------------
+
+RTL := rtl/sequencer.sv
+
+rtl: build/rtl/sequencer_cosim.vvp
+
+build/rtl/sequencer_cosim.vvp: $(RTL) benches/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+
+SIM_DIR := build/signoff/jaspur.sim.converter/spec/converter/tt
+
+sim: all deps
+	signoff sim signoff/jaspur.toml converter --corner tt
+	$(PYTHON) scripts/plot_converter.py $(SIM_DIR)/converter_wave.txt build/converter_tt.png
+
+test: all deps
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Sequencer bench
+# ----------------------------------------------------------------------------
+
+sequencer-bench: build/rtl/sequencer_tb.vvp
+	vvp -n $<
+
+build/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^

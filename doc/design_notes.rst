@@ -1,0 +1,90 @@
+====================
+Jaspur design notes
+====================
+
+1. Design failures
+==================
+
+Each failure met during design is kept here with its cause and fix. Figures
+name the run that made them and whether they come from the model, the
+schematic or an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Loop bench modulator biased vc at 2.08 V instead of 1.08 V
+     - ngspice pastes a brace expression into a B-source without
+       parentheses, so ``v - {a - b}`` became ``v - a - b``.
+     - Whole parameters (vvall, kmod) are computed first and only their
+       names appear in the B-source.
+   * - Error amplifier DC gain only 70.5 dB at ff_hot (erramp bench,
+       schematic)
+     - The output NMOS's output conductance dominated the second stage.
+     - The output NMOS was lengthened to 0.55 um (72.9 dB), and the
+       compensation zero resistor raised from 2 k to 3.4 k to recover the
+       second-pole phase.
+   * - A 2 um mirror load in the error amplifier cut its phase margin to 54
+       degrees and its GBW to 84 MHz at ff_hot (erramp bench, schematic)
+     - The longer load moved the first-stage pole down.
+     - Rejected. The load stays at its shorter length.
+   * - Sequencer bench judged the first cycle after reset as 27 clock periods
+     - The bench took the X-to-0 step of up at time zero as a cycle start.
+     - Cycle starts are taken only while rst_n is high.
+   * - Sequencer bench judged a cycle of the old mode against the new one
+     - Mode inputs changed on the same edge that the checker samples.
+     - Inputs change half a clock after the cycle edge, and two cycles after
+       a mode change are not judged.
+   * - Icarus 13 rejects the SystemVerilog ``inside`` operator
+     - Not supported by that version.
+     - The phase decode of sc is written with comparisons.
+   * - First whole-converter run stopped with an unknown subcircuit
+     - A nested .include of the analog top was missing from the harness.
+     - The harness includes spice/jaspur_analog.spice and
+       spice/sequencer_io.spice itself.
+
+2. Spur model findings
+======================
+
+The cycle-by-cycle model (model/converter.py, model/figures.py) was run with
+the loop of the schematic comp3 (R1 = Rbot = 200 k, R2 67.8 k, C1 18.8 pF,
+C2 0.52 pF, R3 4.52 k, C3 6.45 pF), an ideal amplifier of 70 dB gain, the
+specified filter, 150 mA, 3.3 V, 2 ms records at 30 kHz resolution bandwidth.
+These are model figures with nominal block parameters, not yet taken from
+block runs at the corner.
+
+.. list-table:: Largest spur below the single-frequency fundamental (model)
+   :header-rows: 1
+
+   * - Non-ideality kept in the model
+     - spur_db
+     - at
+   * - none (ideal switches, no delay, no dead time)
+     - 20.2 dB
+     - 1.93 MHz
+   * - comparator and driver delay of 4 ns only
+     - 20.0 dB
+     - 1.93 MHz
+   * - switch resistances 0.5 and 0.4 ohm only
+     - 11.0 dB
+     - 0.33 MHz
+   * - dead time of 1 ns only
+     - 7.4 dB
+     - 0.19 MHz
+   * - all of them
+     - 5.6 dB
+     - 0.34 MHz
+
+The ideal case reproduces the plan's 20.6 dB. A run of m B cycles holds m + 1
+pulses, because the first and last B cycles carry half-pulses that start or
+end on a chop edge. Each extra pulse loses one dead time of high-side
+conduction (about (VIN + 0.7 V) times 1 ns, 4.7 nV s against 100 nV s a
+cycle), so the volt-seconds follow the random A/B transitions with a white
+low-frequency spectrum. The LC resonance lifts it into the largest spur. This
+is a per-cycle duty error of about 2% rms, twenty times the plan's 0.1% budget
+for all sources together. The resistive case has the same character. Neither
+effect is in the plan, so the spur_suppression row cannot be met by the plan
+as drawn. The row stays pending with this finding.

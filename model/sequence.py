@@ -1,0 +1,39 @@
+# ============================================================================
+# sequence.py           Period and chop draws of the sequencer
+# ============================================================================
+"""The same draws as the sequencer's LFSR, so a model run can follow the
+cycles of a transistor run."""
+
+import numpy as np
+
+CLOCK = 256e6
+SEED = 0x5A3C96
+STEPS = 5
+MASK = (1 << 23) - 1
+
+
+def advance(state):
+    """x^23 + x^18 + 1, STEPS steps in one cycle."""
+    for _ in range(STEPS):
+        state = ((state << 1) | (((state >> 22) ^ (state >> 17)) & 1)) & MASK
+    return state
+
+
+def draws(cycles, mode="four", seed=SEED, first=16):
+    """Periods in clock cycles and chop bits of consecutive cycles."""
+    periods = np.empty(cycles, dtype=int)
+    chops = np.empty(cycles, dtype=int)
+    state = seed
+    period = first
+    for index in range(cycles):
+        state = advance(state)
+        if mode == "single":
+            period = 16
+        elif mode == "two":
+            period = 16 if period == 15 else 15
+        else:
+            others = [n for n in (15, 16, 17, 18) if n != period]
+            period = others[((state & 0xF) * 3) >> 4]
+        periods[index] = period
+        chops[index] = (state >> 4) & 1
+    return periods, chops
