@@ -63,7 +63,10 @@ sim: all deps
 	signoff sim signoff/jaspur.toml converter --corner tt
 	$(PYTHON) scripts/plot_converter.py $(SIM_DIR)/converter_wave.txt build/converter_tt.png
 
-test: all deps
+test: all deps build/rtl/sequencer_tb.vvp
+	vvp -n build/rtl/sequencer_tb.vvp | tee build/sequencer_bench.log
+	grep -qx 'failures = 0' build/sequencer_bench.log
+	grep -qx 'unknown_outputs = 0' build/sequencer_bench.log
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -7,6 +7,7 @@
 
 .param rst_n_at = 2n
 .param en_at    = 500n
+.param t_ref    = 700n
 .param hop1     = 1
 .param hop0     = 0
 .param chop_on  = 1
@@ -17,13 +18,14 @@
 * Reference and load
 * ----------------------------------------------------------------------------
 
-vref  vref_src 0 0.75
+* A 2 us soft start brings the output up without the burst that a release
+* into a charged output gives; the 10 us start-up is the startup bench's.
+vref  vref_src 0 pwl(0 0 {t_ref} 0 {t_ref + 2u} 0.75)
 rref  vref_src vref_in 1k
 cref  vref_in  0 10p
 
 iload vout 0 pwl(0 20m {t_step} 20m {t_step + 10n} 150m)
 
-.ic v(vout)=1.5 v(vcap)=1.5 v(sw)=1.5 v(lx)=1.5
 
 .options method=gear xtrtol=7 itl4=100
 

@@ -51,10 +51,9 @@ schematic or an extracted layout.
 
 The cycle-by-cycle model (model/converter.py, model/figures.py) was run with
 the loop of the schematic comp3 (R1 = Rbot = 200 k, R2 67.8 k, C1 18.8 pF,
-C2 0.52 pF, R3 4.52 k, C3 6.45 pF), an ideal amplifier of 70 dB gain, the
-specified filter, 150 mA, 3.3 V, 2 ms records at 30 kHz resolution bandwidth.
-These are model figures with nominal block parameters, not yet taken from
-block runs at the corner.
+C2 0.52 pF, R3 4.52 k, C3 6.45 pF), an amplifier of 70 dB gain, the specified
+filter, 150 mA, 3.3 V, 2 ms records at 30 kHz resolution bandwidth. These are
+model figures with nominal delays, not yet taken from block runs.
 
 .. list-table:: Largest spur below the single-frequency fundamental (model)
    :header-rows: 1
@@ -69,22 +68,43 @@ block runs at the corner.
      - 20.0 dB
      - 1.93 MHz
    * - switch resistances 0.5 and 0.4 ohm only
-     - 11.0 dB
-     - 0.33 MHz
+     - 20.7 dB
+     - 2.16 MHz
    * - dead time of 1 ns only
      - 7.4 dB
      - 0.19 MHz
    * - all of them
-     - 5.6 dB
-     - 0.34 MHz
+     - 7.4 dB
+     - 0.13 MHz
+   * - all, with the A-to-B chop edge 1.4 ns early
+     - 19.4 dB
+     - 1.45 MHz
+   * - all, 0.3 ns dead time, A-to-B chop edge 0.4 ns early
+     - 20.4 dB
+     - 1.93 MHz
 
 The ideal case reproduces the plan's 20.6 dB. A run of m B cycles holds m + 1
 pulses, because the first and last B cycles carry half-pulses that start or
 end on a chop edge. Each extra pulse loses one dead time of high-side
-conduction (about (VIN + 0.7 V) times 1 ns, 4.7 nV s against 100 nV s a
-cycle), so the volt-seconds follow the random A/B transitions with a white
-low-frequency spectrum. The LC resonance lifts it into the largest spur. This
-is a per-cycle duty error of about 2% rms, twenty times the plan's 0.1% budget
-for all sources together. The resistive case has the same character. Neither
-effect is in the plan, so the spur_suppression row cannot be met by the plan
-as drawn. The row stays pending with this finding.
+conduction at its rising edge and adds one diode interval at its falling edge,
+about (VIN + 2 Vd) times the dead time, or 4.7 nV s against 100 nV s a cycle.
+The volt-seconds then follow the random A/B transitions with a white
+low-frequency spectrum, and the LC resonance lifts it into the largest spur.
+This is a per-cycle duty error of about 2% rms, twenty times the plan's 0.1%
+budget for all sources together. Taking the A-to-B chop edge early by
+(VIN + 2 Vd) td / VIN restores the hump-limited figure. The sequencer cannot
+place that edge finely enough with its clock (a 1.95 ns lead gives 14.3 dB),
+so the lead has to come from an analog delay that tracks the driver's dead
+time. The spur_suppression row stays pending until that is built.
+
+An earlier version of the spectrum rendering held the switching node at its
+value at the start of each interval, which showed the switch resistances as a
+second cause (11 dB). The levels are now the mean of both ends of each
+interval, and the resistances alone leave the spur at 20.7 dB.
+
+The model bench (model/bench.py) measures the comp3 elements and the switch
+resistances at each corner. At tt, 3.3 V, with the measured 0.60 and 0.40 ohm
+switches, it gives 7.3 dB at 0.125 MHz and a noise-floor rise of 8.8 dB
+(signoff sim, model bench, tt). Ramp amplitudes per period follow the code
+table, and the comparator and driver delays are still nominal, not taken from
+block runs.

@@ -99,3 +99,77 @@ pending is not built yet and stands in signoff/pending.
        every other member with runs of one cycle.
      - sequencer bench checks every period in the selected set and every run
        length (row sequencer_bench).
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan, without simulation, raised the cases below. Each
+is kept with the shortest run that shows it and its state here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - ID
+     - Failing case
+     - Fix or state
+     - Covered by
+   * - SR1
+     - The error amplifier winds up while run is low, so the converter could
+       start at 100% duty once run rises.
+     - Fixed in the cells. While run is low, erramp pulls vc to 0.1 to 0.17 V
+       and comp3 shorts C1 and C2 (erramp bench, schematic, all three
+       corners). vref must rise from 0 only after run has risen, as the
+       start-up bench drives it. A release from low vc still gives one burst
+       of high duty before the loop takes over (converter runs at tt).
+     - erramp bench run-low figures; start-up runs with both offset signs
+       and an en restart are not built yet.
+   * - SR2
+     - Edges made by the chop switch have a different delay from edges made
+       by the ramp.
+     - Still open and listed. The comparator bench measures chop-made edges
+       0.6 to 1.2 ns earlier than ramp-crossing edges. The model has a
+       separate chop-edge delay but is not yet fed from that bench.
+     - pwmcomp bench chop_edge_diff_ns.
+   * - SR3
+     - The odd-N turn on the falling clock edge depends on clock duty and on
+       routed delays, which the benches make ideal.
+     - Still open and listed. The routed sequencer at typical delays turns
+       0.31 ns early on odd N. No clk duty tolerance is set yet.
+     - gate-level activity run of the flow script.
+   * - SR4
+     - The ripple row measures a short window of a random waveform whose
+       peaks need about 1 ms to appear.
+     - Not built yet. The model can run the same LFSR sequence as the
+       transistor run (model/sequence.py), which is the basis for finding
+       the worst window.
+     - model bench, pending.
+   * - SR5
+     - The controller current row leaves out the logic supply.
+     - Fixed in the definition. The power bench's ictl_ma counts avdd and the
+       simulated vdig buffer current, and a goal adds the routed sequencer's
+       current from the flow (0.39 mA, over its 0.15 mA share).
+     - power bench ictl_ma and the goal controller_with_logic_ma.
+
+3. Findings of the model
+========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - ID
+     - Failing case
+     - Fix or state
+     - Covered by
+   * - MF1
+     - A run of m B cycles holds m + 1 pulses, so each A/B transition adds
+       one dead time of lost high-side conduction. The volt-seconds then
+       follow the random chop sequence with a white low-frequency spectrum,
+       which the LC resonance lifts to the largest spur: 7.4 dB with 1 ns of
+       dead time alone, 5.6 dB with all non-idealities (model, tt, 3.3 V,
+       150 mA).
+     - Open. It needs a dead-time compensation of the chop-made edges or a
+       far shorter dead time, and the same review as any change to the
+       architecture.
+     - model bench spur_db, pending.

@@ -59,14 +59,17 @@ class Modulator:
     chop_delay: float = 4e-9      # pwm edge made by a chop edge
     dead_time: float = 1e-9
     duty_error: float = 0.0       # rms per-cycle duty error, as a share of T
+    vref_noise: float = 0.0       # reference and amplifier noise, V/sqrt(Hz)
+    chop_lead: float = 0.0        # A-to-B chop edge taken this much before the cycle start
 
 
 # ----------------------------------------------------------------------------
 # Linear segments
 # ----------------------------------------------------------------------------
 
-# state: inductor current, capacitor voltage, C1, C3, vc
-STATES = 5
+# state: inductor current, capacitor voltage, C1, C3, vc, and the reference
+# deviation, which holds still within a segment and steps between cycles
+STATES = 6
 SOURCES = {"high": ("vin", "r_high"), "low": ("zero", "r_low"),
            "diode_low": ("minus_diode", "r_low"), "diode_high": ("plus_diode", "r_high")}
 
@@ -90,9 +93,9 @@ def _nodes(plant, state, v_source, r_source):
 
 def _derivative(plant, network, state, v_source, r_source):
     sw, lx, out = _nodes(plant, state, v_source, r_source)
-    _, v_cap, v_c1, v_c3, vc = state
+    _, v_cap, v_c1, v_c3, vc, v_noise = state
     n = network
-    v_sum = n.vref - vc / n.gain
+    v_sum = n.vref + v_noise - vc / n.gain
     i_r1 = (out - v_sum) / n.r1
     i_3 = (out - v_sum - v_c3) / n.r3
     i_total = i_r1 + i_3 - v_sum / n.r_bottom
@@ -102,7 +105,8 @@ def _derivative(plant, network, state, v_source, r_source):
                      (out - v_cap) / (plant.r_esr * plant.capacitance),
                      i_a / n.c1,
                      i_3 / n.c3,
-                     -i_c2 / (n.c2 * (1 + 1 / n.gain))])
+                     -i_c2 / (n.c2 * (1 + 1 / n.gain)),
+                     0.0])
 
 
 class Segments:
@@ -177,7 +181,7 @@ class Record:
 def steady_state(plant, network, duty):
     """Inductor current, capacitor voltage and network states near balance."""
     vout = network.vref * (1 + network.r1 / network.r_bottom)
-    return np.array([plant.i_load, vout, 0.0, vout - network.vref, 0.0])
+    return np.array([plant.i_load, vout, 0.0, vout - network.vref, 0.0, 0.0])
 
 
 def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
@@ -199,8 +203,12 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
     mode = "low"
     now = 0.0
 
+    # Each level is the mean of the switching node over its interval, from its
+    # values at both ends, because the switch drops follow the inductor current.
     def enter(new_mode, at):
         nonlocal mode
+        if levels:
+            levels[-1] = 0.5 * (levels[-1] + segments.nodes(mode, state)[0])
         mode = new_mode
         edges.append(at)
         modes.append(new_mode)
@@ -235,6 +243,12 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
     for index, (n, chop) in enumerate(zip(periods, chops)):
         start = now
         period = n * TCLK
+
+        # white reference noise, held for the cycle
+        if modulator.vref_noise > 0:
+            state = state.copy()
+            state[5] = modulator.vref_noise / np.sqrt(2 * period) * generator.standard_normal()
+
         half = period / 2
         vpp = modulator.vpp[n]
         top = modulator.top
@@ -247,7 +261,7 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         # cycle start: a change of position moves pwm at once
         if b_cycle != previous_b:
             if b_cycle:
-                switch_on(start + modulator.chop_delay)
+                switch_on(start + modulator.chop_delay - modulator.chop_lead)
             else:
                 switch_off(start + modulator.chop_delay)
 

@@ -1,0 +1,199 @@
+# ============================================================================
+# bench.py              Model bench: block runs at the corner, then spectra
+# ============================================================================
+"""Runs the kit elements of comp3 and the power switches at the signoff
+corner, builds the cycle model from them and prints the spur and noise-floor
+figures of a 2 ms record in single-frequency and four-frequency modes."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import converter, figures, spectrum
+
+AMPLIFIER_NOISE = 60e-9        # V/sqrt(Hz) at the reference, estimate
+NOISE_BAND = (1e3, 10e3)
+NOISE_RBW = 1.5e3
+CODES = {15: 163, 16: 153, 17: 144, 18: 136}
+K = 2448
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model bench: {name} is not set")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def run_ngspice(folder, name, body):
+    """One ngspice run in the bench folder, with the kit's start-up file."""
+    folder = Path(folder)
+    kit_init = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include {environment('SIGNOFF_HEADER')}\n"
+                    f".include {environment('SIGNOFF_NETLIST')}\n{body}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                            text=True, timeout=600, env=os.environ | {"PDK": "ihp-sg13g2"})
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        raise SystemExit(f"model bench: the {name} run failed, see {name}.log")
+    return log
+
+
+def printed(log, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise SystemExit(f"model bench: {name} was not printed")
+    return float(match.group(1))
+
+
+def network_elements(netlist_text):
+    """The rppd and cap_cmim instances of comp3 with their nodes."""
+    body = re.search(r"^\.subckt comp3 .*?^\.ends", netlist_text, re.M | re.S)
+    if not body:
+        raise SystemExit("model bench: comp3 is not in the netlist")
+    elements = []
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 5 or words[0][0] not in "Xx":
+            continue
+        if words[4] == "rppd":
+            elements.append((words[0], words[1], words[2], "rppd", line))
+        elif words[3] == "cap_cmim":
+            elements.append((words[0], words[1], words[2], "cap_cmim", line))
+    return elements
+
+
+def measure_network(folder):
+    """Each comp3 element alone at the corner: R from a DC current, C from the
+    current at 1 MHz."""
+    elements = network_elements(Path(environment("SIGNOFF_NETLIST")).read_text())
+    lines, probes = [], []
+    for index, (name, plus, minus, kind, line) in enumerate(elements):
+        words = line.split()
+        words[0] = f"X{index}"
+        words[1], words[2] = f"p{index}", "0"
+        if kind == "rppd":
+            words[3] = "0"
+            lines += [" ".join(words), f"v{index} p{index} 0 dc 1 ac 1"]
+        else:
+            lines += [" ".join(words), f"v{index} p{index} 0 dc 0 ac 1"]
+        probes.append((index, name, plus, minus, kind))
+    control = [".control", "op"]
+    control += [f"let r{i} = -1 / i(v{i})" for i, *_, kind in probes if kind == "rppd"]
+    control += [f"print r{i}" for i, *_, kind in probes if kind == "rppd"]
+    control += ["ac lin 1 1meg 1meg"]
+    control += [f"let c{i} = mag(i(v{i})) / (2 * pi * 1e6)" for i, *_, kind in probes if kind != "rppd"]
+    control += [f"print c{i}" for i, *_, kind in probes if kind != "rppd"]
+    control += [".endc"]
+    log = run_ngspice(folder, "network", "\n".join(lines + control))
+
+    values = {}
+    for index, name, plus, minus, kind in probes:
+        values[name] = (plus, minus, kind, printed(log, f"{'r' if kind == 'rppd' else 'c'}{index}"))
+    return assemble_network(values)
+
+
+def assemble_network(values):
+    """Type-III values from the elements, found by the nodes they join."""
+    def parallel_or_single(found):
+        if not found:
+            raise SystemExit("model bench: a type-III element is missing")
+        return found
+
+    resistors = [(p, m, v) for p, m, k, v in values.values() if k == "rppd"]
+    capacitors = [(p, m, v) for p, m, k, v in values.values() if k != "rppd"]
+
+    def resistor(a, b):
+        found = [v for p, m, v in resistors if {p, m} == {a, b}]
+        return sum(parallel_or_single(found))
+
+    def capacitor(a, b):
+        found = [v for p, m, v in capacitors if {p, m} == {a, b}]
+        return sum(parallel_or_single(found))
+
+    r1 = resistor("fb", "inn")
+    r_bottom = resistor("inn", "vss")
+    middle3 = [m if p == "fb" else p for p, m, _ in resistors if "fb" in (p, m) and "inn" not in (p, m)]
+    middle2 = [m if p == "vc" else p for p, m, _ in resistors if "vc" in (p, m)]
+    if len(middle3) != 1 or len(middle2) != 1:
+        raise SystemExit("model bench: the R3 and R2 branches of comp3 are not recognised")
+    return converter.Network(r1=r1, r_bottom=r_bottom,
+                             r3=resistor("fb", middle3[0]), c3=capacitor(middle3[0], "inn"),
+                             r2=resistor("vc", middle2[0]), c1=capacitor(middle2[0], "inn"),
+                             c2=capacitor("inn", "vc"))
+
+
+def measure_switches(folder, vdd):
+    body = f"""
+xpwr pvdd 0 gp gn sw powerstage
+vp pvdd 0 {vdd}
+vgp gp 0 0
+vgn gn 0 0
+isw sw 0 0.1
+.control
+op
+let r_high = ({vdd} - v(sw)) / 0.1
+print r_high
+alter vgp dc = {vdd}
+alter vgn dc = {vdd}
+alter isw dc = -0.1
+op
+let r_low = v(sw) / 0.1
+print r_low
+.endc"""
+    log = run_ngspice(folder, "switches", body)
+    return printed(log, "r_high"), printed(log, "r_low")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def noise_floor_rise(plant, network, modulator, single, hopping):
+    readings = []
+    for record in (single, hopping):
+        frequency, power = figures.output_spectrum(plant, record, figures.SETTLE, rbw=NOISE_RBW)
+        readings.append(spectrum.band_mean(frequency, power, *NOISE_BAND))
+    return 10 * np.log10(readings[1] / readings[0])
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
+    network = measure_network(folder)
+    r_high, r_low = measure_switches(folder, vdd)
+
+    plant = converter.Plant(vin=vdd, r_high=r_high, r_low=r_low, i_load=0.15)
+    vpp = vdd / 3.3
+    modulator = converter.Modulator(vpp={n: vpp * CODES[n] * n / K for n in CODES},
+                                    top=0.6 + vpp, vref_noise=AMPLIFIER_NOISE)
+
+    single = figures.run_mode(plant, network, modulator, "single")
+    hopping = figures.run_mode(plant, network, modulator, "four")
+    f_single, p_single = figures.output_spectrum(plant, single, figures.SETTLE)
+    f_hop, p_hop = figures.output_spectrum(plant, hopping, figures.SETTLE)
+    _, fundamental = spectrum.largest(f_single, p_single, 15.5e6, 16.5e6)
+    spur_frequency, spur = spectrum.largest(f_hop, p_hop, figures.SPUR_LOW, figures.SPUR_HIGH)
+
+    print(f"r_high_ohm = {r_high:.4f}")
+    print(f"r_low_ohm = {r_low:.4f}")
+    print(f"comp3_r1_ohm = {network.r1:.1f}")
+    print(f"comp3_c1_pf = {network.c1 * 1e12:.3f}")
+    print(f"spur_db = {10 * np.log10(fundamental / spur):.2f}")
+    print(f"spur_mhz = {spur_frequency / 1e6:.4f}")
+    print(f"nf_rise_db = {noise_floor_rise(plant, network, modulator, single, hopping):.2f}")
+
+
+if __name__ == "__main__":
+    main()
