@@ -57,10 +57,10 @@ build/rtl/sequencer_cosim.vvp: $(RTL) benches/sequencer_cosim.sv
 # Main job and tests
 # ----------------------------------------------------------------------------
 
-SIM_DIR := build/signoff/jaspur.sim.converter/spec/converter/tt
+SIM_DIR := build/signoff/jaspur.sim.converter/spec/converter/tt_vdd_3.3
 
 sim: all deps
-	signoff sim signoff/jaspur.toml converter --corner tt
+	signoff sim signoff/jaspur.toml converter --corner tt --at vdd=3.3
 	$(PYTHON) scripts/plot_converter.py $(SIM_DIR)/converter_wave.txt build/converter_tt.png
 
 test: all deps build/rtl/sequencer_tb.vvp

@@ -24,7 +24,8 @@ vref  vref_src 0 pwl(0 0 {t_ref} 0 {t_ref + 2u} 0.75)
 rref  vref_src vref_in 1k
 cref  vref_in  0 10p
 
-iload vout 0 pwl(0 20m {t_step} 20m {t_step + 10n} 150m)
+* The load follows the soft start, so no current is drawn below 0 V
+iload vout 0 pwl(0 0 {t_ref} 0 {t_ref + 2u} 20m {t_step} 20m {t_step + 10n} 150m)
 
 
 .options method=gear xtrtol=7 itl4=100

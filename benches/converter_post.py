@@ -4,7 +4,8 @@
 # ============================================================================
 """Reads the waveforms that converter.sp writes and prints, as figures, how
 many cycles of each period N and of each chop position the run held, and the
-mean duty of A cycles minus that of B cycles in the last 5 us."""
+mean duty of A cycles minus that of B cycles in the last 3 us, the
+window of the ripple figure."""
 
 import os
 import sys
@@ -87,13 +88,13 @@ def main():
     time, (vout, sw, up, chop, pwm) = read_wrdata(os.path.join(folder, "converter_wave.txt"),
                                                  len(COLUMNS))
     counts, position, difference = cycle_stats(time, up, chop, pwm, logic_high, analog_high,
-                                               time[-1] - 5e-6)
+                                               time[-1] - 3e-6)
     for n in PERIODS:
         print(f"cycles_n{n} = {counts[n]}")
     print(f"cycles_a = {position['a']}")
     print(f"cycles_b = {position['b']}")
     if np.isnan(difference):
-        print("converter_post: no A or no B cycle in the last 5 us, so no A/B duty difference",
+        print("converter_post: no A or no B cycle in the last 3 us, so no A/B duty difference",
               file=sys.stderr)
         sys.exit(1)
     print(f"ab_duty_diff_pct = {difference:.4f}")

@@ -4,7 +4,8 @@ loop gain of the voltage-mode converter, averaged power stage
 * ============================================================================
 
 .param iload = 0.15
-* The transistor ramp's measured Vpp replaces this value.
+* Design amplitude of the ramp, VIN/3.3. The ramp bench measures 0.94 V at
+* 3.3 V on the schematic, which raises the loop gain by 0.5 dB.
 .param vpp   = {vdd/3.3}
 .param vcen  = 1.1
 .param tmod  = 8n

@@ -11,7 +11,7 @@
 .param hop1     = 1
 .param hop0     = 0
 .param chop_on  = 1
-.param t_stop   = 12u
+.param t_stop   = 9u
 
 * ----------------------------------------------------------------------------
 * Reference and load

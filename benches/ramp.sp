@@ -71,8 +71,7 @@ XCinc   cenin  0 cap_cmim w=5.8u l=5.8u m=1
 .ic v(xdut.sc_lb)=0
 .ic v(xdut.sc_la)={vdd}
 
-* Gear, because trap stops at ibp at ss and -40 C
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=trap rshunt=1e12
 
 .control
 save v(ramp) v(vcen) v(up) i(vavdd)

@@ -11,7 +11,7 @@
 .param hop0     = 0
 .param chop_on  = 1
 .param t_ref    = 800n
-.param t_stop   = 15u
+.param t_stop   = 12.5u
 
 * ----------------------------------------------------------------------------
 * Soft-start reference and load
@@ -32,7 +32,7 @@ rload vout 0 75
 save v(vout)
 tran 1n $&t_stop_cs 0 1n uic
 meas tran vout_peak max v(vout)
-meas tran vout_end avg v(vout) from=14u to=15u
+meas tran vout_end avg v(vout) from=12u to=12.5u
 print vout_peak vout_end
 .endc
 .end

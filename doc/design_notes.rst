@@ -41,7 +41,34 @@ schematic or an extracted layout.
    * - Icarus 13 rejects the SystemVerilog ``inside`` operator
      - Not supported by that version.
      - The phase decode of sc is written with comparisons.
-   * - First whole-converter run stopped with an unknown subcircuit
+   * - Whole-converter runs stopped with "timestep too small" at sw, gp or
+       driver nodes whenever a body diode of the power switches conducted
+       (converter runs at tt, schematic)
+     - A single PSP103 instance of 900 (high side) or 350 (low side) fingers
+       stalls the time step. The same circuit with ideal gate drive failed
+       too, while the same width as one finger or as a multiple of a
+       ten-finger unit ran 5 us cleanly.
+     - Each switch is a multiple of a ten-finger 100 um unit (m = 90 and 35).
+   * - The converter stayed near 0.2 V ramp swing for the first microseconds
+     - The ramp's switched-capacitor reference and its filter take several
+       microseconds to charge from 0 V, and .ic on its nodes is overridden by
+       the nodes that drive them.
+     - Open. The ramp must settle from rest within 1 us; until then the
+       decks start the controller near its settled levels.
+   * - A release of the error amplifier into an output already at 1.5 V gave
+       a burst of full duty, an inductor current near 1 A and a 5.7 V
+       overshoot on sw
+     - The run-low clamp leaves vc near 0.1 V and C1, C2 discharged, so the
+       amplifier slews hard once the loop closes.
+     - The converter and power decks now start from 0 V on a 2 us soft start
+       with the load following it, and the start-up deck keeps the 10 us
+       ramp. A restart into a charged output stays an open case (SR1).
+   * - XSPICE cut trtol to 1 for the whole circuit, so a quiet stretch took
+       0.1 ns steps
+     - ngspice tightens the truncation error control when A devices are
+       present.
+     - The decks set ``.options method=gear xtrtol=7 itl4=100``.
+   * - The first whole-converter run stopped with an unknown subcircuit
      - A nested .include of the analog top was missing from the harness.
      - The harness includes spice/jaspur_analog.spice and
        spice/sequencer_io.spice itself.
@@ -108,3 +135,58 @@ switches, it gives 7.3 dB at 0.125 MHz and a noise-floor rise of 8.8 dB
 (signoff sim, model bench, tt). Ramp amplitudes per period follow the code
 table, and the comparator and driver delays are still nominal, not taken from
 block runs.
+
+3. Whole-circuit simulation
+===========================
+
+The whole converter is simulated with every analog block as transistors and
+the sequencer co-simulated in Icarus through d_cosim, with its 256 MHz clock
+inside the digital simulation. The circuit holds about 360 high-voltage and
+60 low-voltage PSP103 devices, 170 of them in the ramp cell. The table below
+gives the measured cost of the runs made so far. All are schematic runs at tt.
+
+.. list-table:: Whole-circuit runs at tt
+   :header-rows: 1
+
+   * - Run
+     - Simulated time reached
+     - CPU time
+     - Result
+   * - converter, first cut, trtol 1 (XSPICE default)
+     - 0.65 us
+     - 3 min 43 s
+     - stopped, time step too small at the first turn-off
+   * - converter, ramp replaced by a bench stand-in, gear, xtrtol 7
+     - 1.2 us
+     - 58 s
+     - completed the window, 3.7 time points per ns
+   * - converter, gear, xtrtol 7, itl4 100, 900-finger switches
+     - 2.45 us
+     - 11 min
+     - stopped, time step too small at sw
+   * - converter, same, switches as ten-finger units
+     - 3.79 us
+     - 11 min
+     - stopped, time step too small at bat_in during a turn-off
+   * - power, same
+     - 7.03 us
+     - 20 min
+     - stopped, time step too small at bat_in
+
+A converter run costs about 3 CPU minutes per simulated microsecond, so the
+12 us converter deck needs about 35 minutes against the 10 minutes aimed at
+(finding DR9), and no whole-circuit run has yet reached its end. Each
+switching edge takes about 100 time points and each point about 25 ms, most of
+it PSP103 evaluation. The ramp cell is nearly half of the devices. The driver
+and switches alone, with a source for pwm, runs 8 us cleanly with sharp or
+runt pwm edges and with negative inductor current, and the comparator alone
+crosses a slow ramp cleanly, so the remaining time-step failures come from an
+interaction not yet isolated. They fall while the ramp is still settling
+from rest, when the comparator sees vc and the ramp nearly equal for a long
+time. The CI time of the whole configuration follows from these runs, and
+every whole-circuit row stays pending until they complete.
+
+The converter deck was shortened to 12 us to fit the CI time: the load steps
+at 5 us, and ripple and the A/B duty difference are taken over the last 3 us
+instead of the planned 5 us. A 3 us window of one sequence understates the
+long-record ripple (case SR4), which the model is meant to cover.

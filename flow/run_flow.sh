@@ -67,16 +67,21 @@ print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])
 # Timing at slow and fast, delays at typical
 # ----------------------------------------------------------------------------
 
-cat > "$run/timing.tcl" <<TCL
-define_corners slow fast typ
-read_liberty -corner slow $stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-read_liberty -corner fast $stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-read_liberty -corner typ  $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# The routed design with its constraints, after the Liberty of each script
+cat > "$run/load_final.tcl" <<TCL
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 set ::clock_tree_built 1
 read_sdc $project/flow/constraint.sdc
 read_spef $results/6_final.spef
+TCL
+
+cat > "$run/timing.tcl" <<TCL
+define_corners slow fast typ
+read_liberty -corner slow $stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_liberty -corner typ  $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+source $run/load_final.tcl
 
 report_checks -path_delay max -corner slow -group_path_count 5 > $run/setup_slow.rpt
 report_checks -path_delay min -corner fast -group_path_count 5 > $run/hold_fast.rpt
@@ -125,11 +130,7 @@ grep -qx "unknown_outputs = 0" "$run/activity.log" || fail "unknown outputs in t
 cat > "$run/power.tcl" <<TCL
 define_corners typ
 read_liberty -corner typ $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-read_sdc $project/flow/constraint.sdc
-read_spef $results/6_final.spef
+source $run/load_final.tcl
 
 read_vcd -scope sequencer_tb/dut $run/sequencer.vcd
 report_activity_annotation -report_unannotated > $run/annotation.rpt

@@ -7,18 +7,20 @@ E {}
 T {========================================================
 powerstage.sch   synchronous buck power switches
 ========================================================} -400 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP l=0.45u w=9000u ng=900 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP l=0.45u w=100u ng=10 m=90 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=p1 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 -30 0 1 {name=p2 sig_type=std_logic lab=pvdd}
 C {lab_pin.sym} 20 30 0 1 {name=p3 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 20 0 0 1 {name=p4 sig_type=std_logic lab=pvdd}
-T {9 mm in 10 um fingers: about 0.6 ohm at 3.3 V gate drive} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MN l=0.45u w=3500u ng=350 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {9 mm as 90 units of ten 10 um fingers: about 0.6 ohm at 3.3 V} 60 -60 0 0 0.2 0.2 {}
+T {Each switch is a multiple of a ten-finger unit. One instance of several hundred
+fingers stalls ngspice's time step in PSP103 whenever a body diode conducts.} 0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MN l=0.45u w=100u ng=10 m=35 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=p5 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 540 -30 0 1 {name=p6 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 540 30 0 1 {name=p7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=p8 sig_type=std_logic lab=vss}
-T {3.5 mm in 10 um fingers: about 0.4 ohm at 3.3 V gate drive} 580 -60 0 0 0.2 0.2 {}
+T {3.5 mm as 35 units of ten 10 um fingers: about 0.4 ohm at 3.3 V} 580 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=p9 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 1040 30 0 0 {name=p10 sig_type=std_logic lab=vss}
