@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(source, target):
+def main(source, target, title):
     data = np.loadtxt(source, ndmin=2)
     if data.shape[1] < 4:
         raise SystemExit(f"plot_converter: {source} lacks the vout and sw columns")
@@ -27,13 +27,14 @@ def main(source, target):
     bottom.set_ylabel("sw (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Converter bench, typical corner, schematic")
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_converter.py WAVE.txt OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_converter.py WAVE.txt OUT.png [TITLE]")
+    main(sys.argv[1], sys.argv[2],
+         sys.argv[3] if len(sys.argv) == 4 else "Converter bench, typical corner, schematic")
