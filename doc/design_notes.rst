@@ -190,3 +190,8 @@ The converter deck was shortened to 12 us to fit the CI time: the load steps
 at 5 us, and ripple and the A/B duty difference are taken over the last 3 us
 instead of the planned 5 us. A 3 us window of one sequence understates the
 long-record ripple (case SR4), which the model is meant to cover.
+
+One complete CI run (.ci/run on a clean clone, 8 cores) took 61 minutes of
+wall time and 359 CPU minutes, ending SIGNOFF OPEN. Nearly all of it is the
+whole-circuit decks: the converter runs stop at 3.5 to 3.8 us, the start-up
+runs reach their 30-minute limit and the power run stops at 7.0 us.

@@ -23,8 +23,9 @@ def limits(path):
             bound.append(f"≥ {spec['min']}")
         if "max" in spec:
             bound.append(f"≤ {spec['max']}")
+        source = "model" if spec["figure"].startswith("model.") else None
         rows[spec["name"]] = (spec.get("about", ""), " and ".join(bound), spec.get("unit", ""),
-                              spec.get("stretch", False))
+                              spec.get("stretch", False), source)
     return rows
 
 
@@ -37,11 +38,11 @@ def main(values_path, limits_path, pending_path, source):
                if line.strip() and ":spec:" in line.split()[0]}
 
     lines = [HEADER.format(source=source),
-             "| Row | Limit | Figures | Netlist | State |", "|---|---|---|---|---|"]
-    for name, (about, bound, unit, stretch) in limits(limits_path).items():
+             "| Row | Limit | Figures | Source | State |", "|---|---|---|---|---|"]
+    for name, (about, bound, unit, stretch, source) in limits(limits_path).items():
         found = values.get(name, [])
         figures = ", ".join(f"{r['value']} at {r['where']}" for r in found) or "not measured"
-        netlist = ", ".join(sorted({r["netlist"] for r in found})) or "none"
+        netlist = source or ", ".join(sorted({r["netlist"] for r in found})) or "none"
         state = "stretch" if stretch else "pending" if name in pending else "met"
         lines.append(f"| {about} | {bound} {unit} | {figures} | {netlist} | {state} |")
     print("\n".join(lines))
