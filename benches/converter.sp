@@ -27,7 +27,6 @@ cref  vref_in  0 10p
 * The load follows the soft start, so no current is drawn below 0 V
 iload vout 0 pwl(0 0 {t_ref} 0 {t_ref + 2u} 20m {t_step} 20m {t_step + 10n} 150m)
 
-
 .options method=gear xtrtol=7 itl4=100
 
 .csparam t_step_cs = {t_step}

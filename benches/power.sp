@@ -25,7 +25,6 @@ cref  vref_in  0 10p
 
 rload vout 0 15
 
-
 .options method=gear xtrtol=7 itl4=100
 
 .csparam t_stop_cs = {t_stop}

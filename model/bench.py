@@ -106,21 +106,22 @@ def measure_network(folder):
 
 def assemble_network(values):
     """Type-III values from the elements, found by the nodes they join."""
-    def parallel_or_single(found):
+    resistors = [(p, m, v) for p, m, k, v in values.values() if k == "rppd"]
+    capacitors = [(p, m, v) for p, m, k, v in values.values() if k != "rppd"]
+
+    def between(elements, a, b):
+        found = [v for p, m, v in elements if {p, m} == {a, b}]
         if not found:
             raise SystemExit("model bench: a type-III element is missing")
         return found
 
-    resistors = [(p, m, v) for p, m, k, v in values.values() if k == "rppd"]
-    capacitors = [(p, m, v) for p, m, k, v in values.values() if k != "rppd"]
-
+    # elements that join the same two nodes are in parallel
     def resistor(a, b):
-        found = [v for p, m, v in resistors if {p, m} == {a, b}]
-        return sum(parallel_or_single(found))
+        found = between(resistors, a, b)
+        return found[0] if len(found) == 1 else 1 / sum(1 / v for v in found)
 
     def capacitor(a, b):
-        found = [v for p, m, v in capacitors if {p, m} == {a, b}]
-        return sum(parallel_or_single(found))
+        return sum(between(capacitors, a, b))
 
     r1 = resistor("fb", "inn")
     r_bottom = resistor("inn", "vss")
@@ -181,16 +182,13 @@ def main():
 
     single = figures.run_mode(plant, network, modulator, "single")
     hopping = figures.run_mode(plant, network, modulator, "four")
-    f_single, p_single = figures.output_spectrum(plant, single, figures.SETTLE)
-    f_hop, p_hop = figures.output_spectrum(plant, hopping, figures.SETTLE)
-    _, fundamental = spectrum.largest(f_single, p_single, 15.5e6, 16.5e6)
-    spur_frequency, spur = spectrum.largest(f_hop, p_hop, figures.SPUR_LOW, figures.SPUR_HIGH)
+    spur_db, spur_frequency, _, _ = figures.spur_of(plant, single, hopping)
 
     print(f"r_high_ohm = {r_high:.4f}")
     print(f"r_low_ohm = {r_low:.4f}")
     print(f"comp3_r1_ohm = {network.r1:.1f}")
     print(f"comp3_c1_pf = {network.c1 * 1e12:.3f}")
-    print(f"spur_db = {10 * np.log10(fundamental / spur):.2f}")
+    print(f"spur_db = {spur_db:.2f}")
     print(f"spur_mhz = {spur_frequency / 1e6:.4f}")
     print(f"nf_rise_db = {noise_floor_rise(plant, network, modulator, single, hopping):.2f}")
 

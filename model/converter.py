@@ -60,7 +60,7 @@ class Modulator:
     dead_time: float = 1e-9
     duty_error: float = 0.0       # rms per-cycle duty error, as a share of T
     vref_noise: float = 0.0       # reference and amplifier noise, V/sqrt(Hz)
-    chop_lead: float = 0.0        # A-to-B chop edge taken this much before the cycle start
+    chop_lead: float = 0.0        # A-to-B chop edge this much ahead of chop_delay, not before the cycle start
 
 
 # ----------------------------------------------------------------------------

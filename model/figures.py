@@ -48,6 +48,12 @@ def spur_suppression(plant, network, modulator):
     single-frequency PWM, in dB, with both spectra."""
     single = run_mode(plant, network, modulator, "single")
     hopping = run_mode(plant, network, modulator, "four")
+    return spur_of(plant, single, hopping)
+
+
+def spur_of(plant, single, hopping):
+    """Spur suppression in dB and its frequency from two records, with both
+    spectra."""
     f_single, p_single = output_spectrum(plant, single, SETTLE)
     f_hop, p_hop = output_spectrum(plant, hopping, SETTLE)
     _, fundamental = spectrum.largest(f_single, p_single, 15.5e6, 16.5e6)

@@ -52,6 +52,12 @@ def test_parallel_capacitors_add():
     assert bench.assemble_network(table).c1 == pytest.approx(20e-12)
 
 
+def test_parallel_resistors_combine():
+    table = values()
+    table["XR1b"] = ("inn", "fb", "rppd", 200e3)
+    assert bench.assemble_network(table).r1 == pytest.approx(100e3)
+
+
 def test_missing_element_fails():
     table = values()
     del table["XC2"]
