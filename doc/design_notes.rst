@@ -195,3 +195,33 @@ One complete CI run (.ci/run on a clean clone, 8 cores) took 61 minutes of
 wall time and 359 CPU minutes, ending SIGNOFF OPEN. Nearly all of it is the
 whole-circuit decks: the converter runs stop at 3.5 to 3.8 us, the start-up
 runs reach their 30-minute limit and the power run stops at 7.0 us.
+
+4. Ramp cell attempts
+=====================
+
+The ramp rows (ramp_match at ss_cold, the mismatch samples) and the settling
+from rest were attempted three times, each a ramp bench run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - first cut
+     - 19-cell DAC, switched-capacitor reference with two filter poles,
+       50 fF vcen samplers, two-sided top restore
+     - match 1.10 to 1.22% at tt; vcen 94 to 161 mV low; ss_cold stops with
+       a time-step failure at ibp
+   * - second cut
+     - 150 fF top and valley samplers through transmission gates, shared
+       onto a 300 fF vcen capacitor each cycle; 250 fF on ibp
+     - vcen 23 to 43 mV low; match 1.06 to 1.62%; ss_cold still stops at
+       ibp; kept
+   * - third cut
+     - filter bypass while run is low, a start-up tail for the reference
+       amplifier, the ibp capacitor to avdd, a 0.5 uA bleed on the up-source
+       diode leg
+     - the reference still needs several microseconds from rest; the ss_cold
+       failure moved from 48 ns to 2.45 us but stayed; tt 3.6 V failed;
+       reverted to the second cut
