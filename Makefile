@@ -9,7 +9,7 @@ PYTHON    ?= python3
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test clean sequencer-bench
+.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart
 
 all: netlist rtl
 
@@ -82,3 +82,24 @@ sequencer-bench: build/rtl/sequencer_tb.vvp
 build/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Crossed corners of the block benches, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSED_BENCHES := erramp loop pwmcomp lvlshift driver ramp
+CROSSED_CORNERS := ss_hot,ff_cold,ss_bcs,ff_wcs
+
+crossed: all
+	@mkdir -p build
+	signoff sim signoff/extra/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	    -j 4 --out build/crossed 2>&1 | tee build/crossed.log
+
+# ----------------------------------------------------------------------------
+# Restart of en into a charged output at each corner, outside CI
+# ----------------------------------------------------------------------------
+
+restart: all
+	@mkdir -p build
+	signoff sim signoff/extra/restart.toml restart --corner tt,ss_cold,ff_hot \
+	    -j 3 --out build/restart 2>&1 | tee build/restart.log

@@ -1,6 +1,6 @@
-pwmcomp: crossing delay over four ramp slopes, chop edge delay and supply current
+pwmcomp: crossing delay over four ramp slopes, chop edge delay, A/B pulse width and supply current
 * ==========================================================================
-* pwmcomp.sp   comparator delay, skew, chop edge and current
+* pwmcomp.sp   comparator delay, skew, chop edge, A/B width, current
 * ==========================================================================
 
 .param period = 66.4n
@@ -31,7 +31,11 @@ vvcen vcen_src 0 {vcendc}
 vmcen vcen_src vcen_dc 0
 rvcen vcen_dc vcen 20k
 cvcen vcen 0 2p
-.ic v(vcen)={vcendc} v(vc)={vcdc} v(ramp)={vtop}
+.ic v(vcen)={vcendc} v(vc)={vcdc} v(ramp)={vtop} v(xholda.vcen)={vcendc} v(xholda.vc)={vcdc} v(xholda.ramp)={vtop}
++ v(xholdb.vcen)={vcendc} v(xholdb.vc)={vcdc} v(xholdb.ramp)={vtop}
+
+.csparam tha_dc = {vcdc}
+.csparam thb_dc = {2 * vcendc - vcdc}
 
 * ----------------------------------------------------------------------------
 * Chop through a kit buffer and the level shifter, edges at the ramp top
@@ -50,6 +54,28 @@ xlnp  hon pwm avdd avdd sg13_hv_pmos w=1.5u l=0.45u
 xlnn  hon pwm 0 0 sg13_hv_nmos w=3u l=0.45u
 cwire pwm 0 20f
 
+* ----------------------------------------------------------------------------
+* Two more comparators with chop held low and held high, each on its own
+* copies of the inputs, for the A/B pulse width
+* ----------------------------------------------------------------------------
+.subckt held avdd chop ramp_src vc_src vcen_src pwm
+ibias  ibp 0 10u
+rramp  ramp_src ramp 200
+cramp  ramp 0 2.4p
+rvc    vc_src vc 2k
+cvc    vc 0 5p
+rvcen  vcen_src vcen 20k
+cvcen  vcen 0 2p
+xcmp   avdd 0 ibp chop vc ramp vcen pwm pwmcomp
+xlip   pwmb pwm avdd avdd sg13_hv_pmos w=1u l=0.45u
+xlin   pwmb pwm 0 0 sg13_hv_nmos w=0.5u l=0.45u
+xlnp   hon pwm avdd avdd sg13_hv_pmos w=1.5u l=0.45u
+xlnn   hon pwm 0 0 sg13_hv_nmos w=3u l=0.45u
+cwire  pwm 0 20f
+.ends
+xholda avdd 0    ramp_src vc_src vcen_src pwma held
+xholdb avdd avdd ramp_src vc_src vcen_src pwmh held
+
 .options method=gear reltol=1e-4
 .control
 set periods = ( 70.3n 66.4n 62.5n 58.6n )
@@ -61,9 +87,10 @@ let chop_up = 0
 let chop_dn = 0
 let icomp = 0
 let qpump = 0
+let abw = 0
 let k = 0
 let vmid = 0
-save ramp vc vcen pwm chop i(vcmp) i(vmcen)
+save ramp vc vcen pwm chop pwma pwmh xholda.ramp xholdb.ramp i(vcmp) i(vmcen)
 foreach per $periods
   alterparam period = $per
   reset
@@ -108,6 +135,20 @@ foreach per $periods
     let icomp = -iavg
     meas tran qa integ i(vmcen) from=t2 to=t4
     let qpump = qa / 2
+
+    * A and B pulse widths of the held comparators in cycle 4, where the
+    * start-up has settled, each less its ideal width from the ramp crossings
+    let t5 = 20n + 4 * t
+    let t5h = t5 + t / 2
+    meas tran ya1 when xholda.ramp=tha_dc fall=1 td=t5
+    meas tran ya2 when xholda.ramp=tha_dc rise=1 td=t5h
+    meas tran ha1 when pwma=vmid rise=1 td=t5
+    meas tran ha2 when pwma=vmid fall=1 td=t5h
+    meas tran yb1 when xholdb.ramp=thb_dc rise=1 td=t5h
+    meas tran yb2 when xholdb.ramp=thb_dc fall=1 td=yb1
+    meas tran hb1 when pwmh=vmid rise=1 td=t5h
+    meas tran hb2 when pwmh=vmid fall=1 td=hb1
+    let abw = (hb2 - hb1) - (yb2 - yb1) - ((ha2 - ha1) - (ya2 - ya1))
   end
   let k = k + 1
 end
@@ -120,11 +161,14 @@ let skew_b = maximum(dfrb) - minimum(dfrb)
 let delay_skew_ps = max(skew_a, skew_b) * 1e12
 let chop_edge_delay_ns = max(chop_up, chop_dn) * 1e9
 let chop_edge_diff_ns = chop_edge_delay_ns - delay_ns
+let chop_up_ns = chop_up * 1e9
+let chop_dn_ns = chop_dn * 1e9
 let ab_rise_ps = (drb[1] - dra[1]) * 1e12
 let ab_fall_ps = (dfb[1] - dfa[1]) * 1e12
 let icomp_ua = icomp * 1e6
 let vcen_charge_fc = -qpump * 1e15
+let ab_width_ps = abw * 1e12
 print dra dfa drb dfb
-print delay_ns delay_skew_ps chop_edge_delay_ns chop_edge_diff_ns ab_rise_ps ab_fall_ps icomp_ua vcen_charge_fc
+print delay_ns delay_skew_ps chop_edge_delay_ns chop_edge_diff_ns chop_up_ns chop_dn_ns ab_rise_ps ab_fall_ps ab_width_ps icomp_ua vcen_charge_fc
 .endc
 .end

@@ -5,15 +5,16 @@
 `timescale 1ps/1fs
 
 module sequencer_cosim (
-    input  wire       rst_n,
-    input  wire       en,
-    input  wire [1:0] hop_sel,
-    input  wire       chop_en,
-    output wire [7:0] code,
-    output wire       up,
-    output wire [1:0] sc,
-    output wire       chop,
-    output wire       run
+    input  wire        rst_n,
+    input  wire        en,
+    input  wire [1:0]  hop_sel,
+    input  wire        chop_en,
+    output wire [14:0] unit,
+    output wire [3:0]  lsb,
+    output wire        up,
+    output wire        chop,
+    output wire        notch,
+    output wire        run
 );
 
     // 256 MHz bench clock, kept inside the digital simulation
@@ -26,10 +27,11 @@ module sequencer_cosim (
         .en      (en),
         .hop_sel (hop_sel),
         .chop_en (chop_en),
-        .code    (code),
+        .unit    (unit),
+        .lsb     (lsb),
         .up      (up),
-        .sc      (sc),
         .chop    (chop),
+        .notch   (notch),
         .run     (run)
     );
 

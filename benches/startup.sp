@@ -1,23 +1,24 @@
-* Jaspur start-up from 0 V on the soft-start reference
+* Jaspur start-up: Vout peak on the 10 us soft-start ramp
 * ============================================================================
-* startup.sp            Whole converter from 0 V, 20 mA, chop enabled
+* startup.sp            Whole converter from 0 V, 20 mA
 * ============================================================================
 
 .include benches/common/converter_harness.spice
 
 .param rst_n_at = 2n
-.param en_at    = 500n
+.param en_at    = 20n
+.param en_off   = 1
+.param en_on    = 2
 .param hop1     = 1
 .param hop0     = 0
 .param chop_on  = 1
-.param t_ref    = 800n
-.param t_stop   = 12.5u
+.param t_ref    = 2.2u
+.param t_stop   = 15u
 
 * ----------------------------------------------------------------------------
-* Soft-start reference and load
+* Reference and load
 * ----------------------------------------------------------------------------
 
-* vref rises from 0 to 0.75 V in 10 us, after run has risen
 vref  vref_src 0 pwl(0 0 {t_ref} 0 {t_ref + 10u} 0.75)
 rref  vref_src vref_in 1k
 cref  vref_in  0 10p
@@ -30,9 +31,10 @@ rload vout 0 75
 
 .control
 save v(vout)
-tran 1n $&t_stop_cs 0 1n uic
+tran 1n $&t_stop_cs 0 0.25n uic
+let tea = t_stop_cs - 0.5u
 meas tran vout_peak max v(vout)
-meas tran vout_end avg v(vout) from=12u to=12.5u
+meas tran vout_end avg v(vout) from=$&tea to=$&t_stop_cs
 print vout_peak vout_end
 .endc
 .end

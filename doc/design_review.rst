@@ -173,3 +173,82 @@ is kept with the shortest run that shows it and its state here.
        far shorter dead time, and the same review as any change to the
        architecture.
      - model bench spur_db, pending.
+
+4. Findings of the second plan review
+=====================================
+
+The plan was reviewed again after the first whole-circuit runs. The table keeps
+each finding with its failing case, severity, the fix taken into the plan and
+the run that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - A run of m B cycles holds m + 1 pulses, and a plain non-overlap driver
+       loses (VIN + 2 Vd) td of volt-seconds per pulse, so the model falls
+       from 20 to 7 dB of spur suppression. A fixed lead of the chop edge
+       cancels it at one corner only.
+     - high
+     - The high side follows pwm delayed by d on both edges, and a low-side
+       notch of d + td goes into every cycle that starts fewer than two
+       pulses, so every cycle holds two diode intervals. Done in the driver
+       and the sequencer.
+     - chop bench vs_err_nvs, vs_transition_nvs and vs_b_offset_nvs at every
+       corner; model bench spur_db with them (row spur_suppression).
+   * - DR12
+     - With the routed sequencer at 0.39 mA the controller budget was over
+       1.2 mA before the reference amplifier and the decode were added.
+     - high
+     - The avdd blocks at most 0.75 mA and the logic at most 0.35 mA.
+     - power bench ictl_ma, flow bench logic_ma (0.321 mA with the decode and
+       the notch) and the goal controller_with_logic_ma.
+   * - DR13
+     - A 10 us converter deck reads the 20 mA point during the loop's slow
+       tail and takes its ripple window partly with the chop off.
+     - high
+     - Each deck starts from rest and sets its windows from the loop's
+       settling: run about 2.1 us after en, a 2 us soft start, the 20 mA
+       window just before the step at 9.5 us, the ripple window from 5 us
+       after the step. The decks print the settling slope of their windows.
+     - converter bench slope_20_mv_us and slope_150_mv_us, power bench
+       slope_mv_us; the run times in the design notes.
+   * - DR14
+     - The driver had no chop or notch input, so no compensation could reach
+       the switches.
+     - medium
+     - The notch command goes from the sequencer through a level shifter to
+       the driver.
+     - chop bench.
+   * - DR15
+     - Ramp amplitude is proportional to code times N, so N = 15 is 0.12%
+       low with perfect cells.
+     - medium
+     - The model takes the exact code times N products, and the ramp bench
+       prints the amplitude of each N.
+     - ramp bench vpp15_mv to vpp18_mv.
+   * - DR16
+     - A whole-converter run stopped on a NaN in PSP103 and cost about 215
+       CPU s per simulated us, 43% of its points from the 32 MHz reference.
+     - high
+     - Every whole-circuit deck limits its step to 0.25 ns. The reference is
+       a continuous-time current proportional to filtered avdd, and the ramp
+       is a hierarchy of lean leaf cells with the decode in the sequencer.
+     - CPU time and points of every whole-circuit run in the design notes.
+   * - DR17
+     - The loop's sensitivity peak near 2 MHz lifts the A/B floor by 1.6 dB.
+     - medium
+     - R3 and C2 of the type-III network are a third of their first values.
+     - loop bench pm_deg (79 to 81 degrees at tt); model bench spur_db.
+   * - DR18
+     - vcen sat 23 to 43 mV below the true centre, which skews every B pulse.
+     - high
+     - New samplers with balanced charge injection.
+     - ramp bench vcen_err_mv at every corner; converter bench
+       ab_duty_diff_pct.

@@ -1,9 +1,10 @@
 # ============================================================================
 # bench.py              Model bench: block runs at the corner, then spectra
 # ============================================================================
-"""Runs the kit elements of comp3 and the power switches at the signoff
-corner, builds the cycle model from them and prints the spur and noise-floor
-figures of a 2 ms record in single-frequency and four-frequency modes."""
+"""Runs the kit elements of comp3, the power switches and the chop bench at
+the signoff corner, builds the cycle model from them and prints the spur and
+noise-floor figures of a 2 ms record in single-frequency and four-frequency
+modes."""
 
 import os
 import re
@@ -15,7 +16,12 @@ import numpy as np
 
 from model import converter, figures, spectrum
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import chop_post  # noqa: E402
+
 AMPLIFIER_NOISE = 60e-9        # V/sqrt(Hz) at the reference, estimate
+COMPARATOR_DELAY = 3e-9        # crossing to the low side turning off, estimate
+NOTCH_A = 2                    # clock periods from an A cycle's start to its notch
 NOISE_BAND = (1e3, 10e3)
 NOISE_RBW = 1.5e3
 CODES = {15: 163, 16: 153, 17: 144, 18: 136}
@@ -33,16 +39,16 @@ def environment(name):
 # Block runs
 # ----------------------------------------------------------------------------
 
-def run_ngspice(folder, name, body):
+def run_ngspice(folder, name, body, extra=""):
     """One ngspice run in the bench folder, with the kit's start-up file."""
     folder = Path(folder)
     kit_init = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {environment('SIGNOFF_HEADER')}\n"
-                    f".include {environment('SIGNOFF_NETLIST')}\n{body}\n.end\n")
+                    f".include {environment('SIGNOFF_NETLIST')}\n{extra}{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=600, env=os.environ | {"PDK": "ihp-sg13g2"})
+                            text=True, timeout=1800, env=os.environ | {"PDK": "ihp-sg13g2"})
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.M):
@@ -152,9 +158,29 @@ alter isw dc = -0.1
 op
 let r_low = v(sw) / 0.1
 print r_low
+alter vgp dc = {vdd}
+alter vgn dc = 0
+alter isw dc = 0.15
+op
+let v_diode = -v(sw)
+print v_diode
 .endc"""
     log = run_ngspice(folder, "switches", body)
-    return printed(log, "r_high"), printed(log, "r_low")
+    return printed(log, "r_high"), printed(log, "r_low"), printed(log, "v_diode")
+
+
+def measure_chop(folder):
+    """The chop bench at the corner: dead times and the volt-second error per
+    A/B transition of the comparator, driver and switches."""
+    root = Path(__file__).resolve().parent.parent
+    deck = (root / "benches" / "chop.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace("$ROOT", str(root)).replace("\n.end\n", "\n")
+    cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    run_ngspice(folder, "chop", deck, extra=f".include {cells}\n")
+    try:
+        return chop_post.figures(str(Path(folder) / "chop_wave.txt"))
+    except ValueError as error:
+        raise SystemExit(f"model bench: {error}")
 
 
 # ----------------------------------------------------------------------------
@@ -173,12 +199,24 @@ def main():
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
     network = measure_network(folder)
-    r_high, r_low = measure_switches(folder, vdd)
+    r_high, r_low, v_diode = measure_switches(folder, vdd)
+    chop = measure_chop(folder)
 
-    plant = converter.Plant(vin=vdd, r_high=r_high, r_low=r_low, i_load=0.15)
+    # The chop bench's error already holds the early chop-made edges, so the
+    # model gives chop-made and crossing-made edges the same delay.
+    plant = converter.Plant(vin=vdd, r_high=r_high, r_low=r_low, v_diode=v_diode, i_load=0.15)
     vpp = vdd / 3.3
+    # The long blocks of the chop bench split into an error per transition
+    # and an offset of every B cycle, each applied where it arises.
+    vs_error = chop["vs_transition_nvs"] * 1e-9
     modulator = converter.Modulator(vpp={n: vpp * CODES[n] * n / K for n in CODES},
-                                    top=0.6 + vpp, vref_noise=AMPLIFIER_NOISE)
+                                    top=0.53 * vdd, vref_noise=AMPLIFIER_NOISE,
+                                    delay_rise=COMPARATOR_DELAY, delay_fall=COMPARATOR_DELAY,
+                                    chop_delay=COMPARATOR_DELAY,
+                                    d=chop["d_ns"] * 1e-9, td=chop["td_ns"] * 1e-9,
+                                    notch_a=NOTCH_A * converter.TCLK,
+                                    vs_error_ab=vs_error, vs_error_ba=vs_error,
+                                    b_offset=chop["vs_b_offset_nvs"] * 1e-9)
 
     single = figures.run_mode(plant, network, modulator, "single")
     hopping = figures.run_mode(plant, network, modulator, "four")
@@ -186,6 +224,10 @@ def main():
 
     print(f"r_high_ohm = {r_high:.4f}")
     print(f"r_low_ohm = {r_low:.4f}")
+    print(f"v_diode_v = {v_diode:.4f}")
+    for name in ("d_ns", "td_ns", "notch_ns", "vs_err_nvs", "vs_transition_nvs", "vs_b_offset_nvs",
+                 "hs_width_err_ps"):
+        print(f"chop_{name} = {chop[name]:.4f}")
     print(f"comp3_r1_ohm = {network.r1:.1f}")
     print(f"comp3_c1_pf = {network.c1 * 1e12:.3f}")
     print(f"spur_db = {spur_db:.2f}")

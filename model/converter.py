@@ -57,10 +57,19 @@ class Modulator:
     delay_rise: float = 4e-9      # pwm rise to switching-node rise, crossing made
     delay_fall: float = 4e-9
     chop_delay: float = 4e-9      # pwm edge made by a chop edge
-    dead_time: float = 1e-9
     duty_error: float = 0.0       # rms per-cycle duty error, as a share of T
     vref_noise: float = 0.0       # reference and amplifier noise, V/sqrt(Hz)
     chop_lead: float = 0.0        # A-to-B chop edge this much ahead of chop_delay, not before the cycle start
+    driver: str = "balanced"      # "balanced" or "plain" (symmetric non-overlap)
+    dead_time: float = 1e-9       # plain driver: both dead times
+    d: float = 0.5e-9             # balanced driver: low side off to high side on
+    td: float = 0.5e-9            # balanced driver: high side off to low side on
+    notch: bool = True            # balanced driver: low-side notch of d + td
+    notch_a: float = 2 * TCLK     # notch command after the start of an A cycle
+    notch_delay: float = 1e-9     # notch command to the low side turning off
+    vs_error_ab: float = 0.0      # residual volt-seconds at sw per A-to-B transition, V s
+    vs_error_ba: float = 0.0      # the same per B-to-A transition
+    b_offset: float = 0.0         # volt-seconds of a B cycle over an A cycle at one duty, V s
 
 
 # ----------------------------------------------------------------------------
@@ -225,16 +234,38 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         state = segments.advance(mode, state, at - now)
         now = at
 
+    balanced = modulator.driver == "balanced"
+    if balanced:
+        before, after, hold = modulator.d, modulator.td, modulator.d
+    else:
+        before, after, hold = modulator.dead_time, modulator.dead_time, 0.0
+
+    def diode():
+        return "diode_low" if state[0] > 0 else "diode_high"
+
+    # The balanced driver turns the low side off at the pwm rise and the high
+    # side on d later, and keeps the high side on for d after the pwm fall,
+    # so the high-side conduction equals the pwm pulse.
     def switch_on(at):
         run_to(max(at, now))
-        enter("diode_low" if state[0] > 0 else "diode_high", now)
-        run_to(now + modulator.dead_time)
+        enter(diode(), now)
+        run_to(now + before)
         enter("high", now)
 
     def switch_off(at):
+        run_to(max(at + hold, now))
+        enter(diode(), now)
+        run_to(now + after)
+        enter("low", now)
+
+    # A notch that arrives inside a dead time only stretches it.
+    def low_notch(at):
+        end = at + modulator.d + modulator.td
+        if mode != "low" or end <= now:
+            return
         run_to(max(at, now))
-        enter("diode_low" if state[0] > 0 else "diode_high", now)
-        run_to(now + modulator.dead_time)
+        enter(diode(), now)
+        run_to(end)
         enter("low", now)
 
     enter("low", 0.0)
@@ -258,20 +289,36 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         centre = top - vpp / 2
         b_cycle = bool(chop)
 
-        # cycle start: a change of position moves pwm at once
+        # cycle start: a change of position moves pwm at once, and the
+        # residual volt-seconds of the transition move that edge
         if b_cycle != previous_b:
             if b_cycle:
-                switch_on(start + modulator.chop_delay - modulator.chop_lead)
+                shift = modulator.vs_error_ab / plant.vin
+                switch_on(start + modulator.chop_delay - modulator.chop_lead - shift)
             else:
-                switch_off(start + modulator.chop_delay)
+                shift = modulator.vs_error_ba / plant.vin
+                switch_off(start + modulator.chop_delay + shift)
+
+        # low-side notch of a cycle that starts fewer than two pulses
+        notch_b = b_cycle and previous_b
+        if balanced and modulator.notch and not b_cycle:
+            low_notch(start + modulator.notch_a + modulator.notch_delay)
+
+        # Each crossing is iterated to convergence on vc at the crossing, so
+        # its error does not depend on how far ahead of it the state stands.
+        def crossing(place):
+            at = now - start
+            for _ in range(8):
+                vc = segments.advance(mode, state, max(at - (now - start), 0.0))[4]
+                threshold = vc if not b_cycle else 2 * centre - vc
+                moved = place(threshold)
+                if abs(moved - at) < 1e-13:
+                    return moved
+                at = moved
+            return at
 
         # crossing on the falling half, then on the rising half
-        vc = state[4]
-        threshold = vc if not b_cycle else 2 * centre - vc
-        first = _clip((top - threshold) / down, 0.0, half)
-        vc = segments.advance(mode, state, max(first - (now - start), 0.0))[4]
-        threshold = vc if not b_cycle else 2 * centre - vc
-        first = _clip((top - threshold) / down, 0.0, half)
+        first = crossing(lambda threshold: _clip((top - threshold) / down, 0.0, half))
 
         jitter = modulator.duty_error * period * generator.standard_normal() / 2
         first = _clip(first - jitter, 0.0, half)
@@ -288,12 +335,12 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
             else:
                 switch_on(start + first + modulator.delay_rise)
 
-        vc = state[4]
-        threshold = vc if not b_cycle else 2 * centre - vc
-        second = half + _clip((threshold - valley) / up, 0.0, half)
-        vc = segments.advance(mode, state, max(second - (now - start), 0.0))[4]
-        threshold = vc if not b_cycle else 2 * centre - vc
-        second = half + _clip((threshold - valley) / up, 0.0, half)
+        if balanced and modulator.notch and notch_b:
+            low_notch(start + half + modulator.notch_delay)
+
+        second = crossing(lambda threshold: half + _clip((threshold - valley) / up, 0.0, half))
+        if b_cycle:
+            second -= modulator.b_offset / plant.vin
         second = _clip(second + jitter, half, period)
         if half < second < period:
             if b_cycle:

@@ -32,7 +32,7 @@ def draws(cycles, mode="four", seed=SEED, first=16):
         elif mode == "two":
             period = 16 if period == 15 else 15
         else:
-            others = [n for n in (15, 16, 17, 18) if n != period]
+            others = [18 if n == period else n for n in (15, 16, 17)]
             period = others[((state & 0xF) * 3) >> 4]
         periods[index] = period
         chops[index] = (state >> 4) & 1

@@ -16,10 +16,10 @@ C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 w=1u l=773.58u model=rppd body=vss spi
 C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {equal to R1: fb at 1.5 V puts inn at 0.75 V} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R3 w=1u l=17.22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R3 w=1u l=5.74u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=z3}
-T {4.52 kohm: second pole 5.5 MHz} 440 -10 0 0 0.2 0.2 {}
+T {1.51 kohm: second pole 16 MHz, above the 2 MHz sensitivity peak} 440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C3 model=cap_cmim w=65.57u l=65.57u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 230 0 0 {name=l8 sig_type=std_logic lab=z3}
@@ -33,10 +33,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C1 model=cap_cmim w=55.98u l=55.98u
 C {lab_pin.sym} 800 170 0 0 {name=l11 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 800 230 0 0 {name=l12 sig_type=std_logic lab=inn}
 T {18.8 pF in four plates: first zero 125 kHz} 840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C2 model=cap_cmim w=18.62u l=18.62u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C2 model=cap_cmim w=10.75u l=10.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 430 0 0 {name=l14 sig_type=std_logic lab=vc}
-T {0.52 pF: first pole 4.5 MHz} 840 390 0 0 0.2 0.2 {}
+T {0.17 pF: first pole 13.5 MHz, above the 2 MHz sensitivity peak} 840 390 0 0 0.2 0.2 {}
 T {Discharge while run is low} 1440 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l15 sig_type=std_logic lab=run}

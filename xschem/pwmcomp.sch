@@ -13,18 +13,18 @@ C {lab_pin.sym} 20 -30 0 1 {name=p2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 30 0 1 {name=p3 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 0 0 1 {name=p4 sig_type=std_logic lab=avdd}
 T {diode on ibp: W/L for 10 uA at Vov about 0.3 V} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MT1 l=1u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MT1 l=1u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=p5 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 540 -30 0 1 {name=p6 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 30 0 1 {name=p7 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 540 0 0 1 {name=p8 sig_type=std_logic lab=avdd}
-T {tail of the vc pair} 580 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MT2 l=1u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+T {tail of the vc pair, 80 uA} 580 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MT2 l=1u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 0 {name=p9 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1060 -30 0 1 {name=p10 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 30 0 1 {name=p11 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1060 0 0 1 {name=p12 sig_type=std_logic lab=avdd}
-T {tail of the ramp pair} 1100 -60 0 0 0.2 0.2 {}
+T {tail of the ramp pair, 80 uA} 1100 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MH l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 0 0 0 {name=p13 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1580 -30 0 1 {name=p14 sig_type=std_logic lab=avdd}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 2060 0 0 0 {name=p17 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2100 -30 0 1 {name=p18 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2100 30 0 1 {name=p19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2100 0 0 1 {name=p20 sig_type=std_logic lab=t1}
-T {W/L for 20 uA a side at Vov about 0.25 V, small gate charge on the swapped gates} 2140 -60 0 0 0.2 0.2 {}
+T {W/L for 40 uA a side, small gate charge on the swapped gates} 2140 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 0 0 0 {name=M1B l=0.45u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 0 0 0 {name=p21 sig_type=std_logic lab=vcen}
 C {lab_pin.sym} 2620 -30 0 1 {name=p22 sig_type=std_logic lab=t1}
@@ -53,6 +53,11 @@ C {lab_pin.sym} 3620 0 0 0 {name=p29 sig_type=std_logic lab=g2b}
 C {lab_pin.sym} 3660 -30 0 1 {name=p30 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 3660 30 0 1 {name=p31 sig_type=std_logic lab=y}
 C {lab_pin.sym} 3660 0 0 1 {name=p32 sig_type=std_logic lab=t2}
+C {sg13g2_pr/cap_cmim.sym} 4160 0 0 0 {name=CN model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 4160 -30 0 0 {name=p301 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 4160 30 0 0 {name=p302 sig_type=std_logic lab=ramp}
+T {about 65 fF, half the capacitance on t2. It feeds the ramp slope into t2, so the pair
+current no longer depends on the ramp direction and A and B pulses keep the same width} 4220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MIP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 360 0 0 {name=p33 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 20 330 0 1 {name=p34 sig_type=std_logic lab=avdd}
@@ -115,11 +120,12 @@ C {lab_pin.sym} 1540 720 0 0 {name=p77 sig_type=std_logic lab=chopb}
 C {lab_pin.sym} 1580 690 0 1 {name=p78 sig_type=std_logic lab=g2b}
 C {lab_pin.sym} 1580 750 0 1 {name=p79 sig_type=std_logic lab=vcen}
 C {lab_pin.sym} 1580 720 0 1 {name=p80 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/rppd.sym} 2080 720 0 0 {name=R1 w=0.5u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2080 720 0 0 {name=R1 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 690 0 0 {name=p81 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2080 750 0 0 {name=p82 sig_type=std_logic lab=vss}
-T {27 kohm: 40 uA a side sets x and y near 1.1 V, gain about 3 from the ramp} 2140 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 720 0 0 {name=R2 w=0.5u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {17 kohm with 80 uA a side puts x and y near 1.3 V. The second stage keeps its headroom
+at -40 C and 2.7 V, so the two chop edges of pwm take the same time} 2140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 720 0 0 {name=R2 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 690 0 0 {name=p83 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2600 750 0 0 {name=p84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 720 0 0 {name=MH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

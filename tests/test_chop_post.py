@@ -1,0 +1,213 @@
+# ============================================================================
+# test_chop_post.py     Known-answer tests of the chop bench figures
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import chop_post  # noqa: E402
+
+VIN = 3.3
+VD = 0.94
+DUTY = 0.46
+DELAY = 3e-9
+RAMP = 50e-12
+TCLK = chop_post.CLOCK_PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Synthetic switching node
+# ----------------------------------------------------------------------------
+
+def pwm_intervals(positions):
+    """Ideal pulses of a sequence: A centred, B split across the cycle edges."""
+    starts, turns = chop_post.cycle_times()
+    pieces = []
+    for k, side in enumerate(positions):
+        half = DUTY * (starts[k + 1] - starts[k]) / 2
+        if side == "a":
+            pieces.append([turns[k] - half, turns[k] + half])
+        else:
+            pieces += [[starts[k], starts[k] + half], [starts[k + 1] - half, starts[k + 1]]]
+    merged = [pieces[0]]
+    for begin, end in pieces[1:]:
+        if begin <= merged[-1][1] + 1e-15:
+            merged[-1][1] = end
+        else:
+            merged.append([begin, end])
+    return merged
+
+
+def waveform(positions, dead=0.5e-9, dead_after=0.5e-9, notch=1.0e-9, widen=None):
+    """Rows of time, sw, pwm and pvdd. widen(begin) gives the extra high-side
+    width of the pulse that pwm starts at begin."""
+    starts, turns = chop_post.cycle_times()
+    pulses = pwm_intervals(positions)
+    high, diode = [], []
+    for begin, end in pulses:
+        extra = widen(begin) if widen else 0.0
+        on, off = begin + DELAY, end + DELAY + extra
+        high.append((on, off))
+        diode += [(on - dead, on), (off, off + dead_after)]
+    for k in chop_post.notch_cycles(positions):
+        begin = (starts[k] + TCLK if positions[k] == "a" else turns[k]) + DELAY
+        diode.append((begin, begin + notch))
+
+    end = starts[-1] + 20e-9
+    bounds = sorted({0.0, end} | {t for pair in high + diode + pulses for t in pair})
+
+    def level(t, sw):
+        if sw:
+            if any(a <= t < b for a, b in high):
+                return VIN
+            return -VD if any(a <= t < b for a, b in diode) else 0.0
+        return VIN if any(a <= t < b for a, b in pulses) else 0.0
+
+    sw_points, pwm_points = [(0.0, 0.0)], [(0.0, 0.0)]
+    for points, is_sw in ((sw_points, True), (pwm_points, False)):
+        for left, right in zip(bounds[:-1], bounds[1:]):
+            value = level((left + right) / 2, is_sw)
+            if value != points[-1][1]:
+                points += [(left, points[-1][1]), (left + RAMP, value)]
+        points.append((end, points[-1][1]))
+    grid = np.unique([t for t, _ in sw_points + pwm_points])
+    sw = np.interp(grid, *zip(*sw_points))
+    pwm = np.interp(grid, *zip(*pwm_points))
+    return np.column_stack([grid, sw, pwm, np.full_like(grid, VIN)])
+
+
+def write_runs(path, runs=chop_post.ORDER, **options):
+    test_widen = options.pop("test_widen", None)
+    with open(path, "w") as handle:
+        for name in runs:
+            rows = waveform(chop_post.RUNS[name],
+                            widen=test_widen if name == "test" else options.get("widen"),
+                            **{k: v for k, v in options.items() if k != "widen"})
+            handle.write("time v(sw) v(pwm) v(pvdd)\n")
+            np.savetxt(handle, rows, fmt="%.9e")
+    return path
+
+
+def cycles_of(name):
+    """Time span of the test cycles of one block."""
+    starts, _ = chop_post.cycle_times()
+    block = {b[0]: b for b in chop_post.BLOCKS}[name]
+    return starts[block[2]], starts[block[3]]
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_balanced_driver_reads_zero(tmp_path):
+    values = chop_post.figures(write_runs(tmp_path / "w.txt"))
+    assert values["vs_err_nvs"] == pytest.approx(0.0, abs=0.005)
+    assert values["hs_width_err_ps"] == pytest.approx(0.0, abs=15.0)
+    assert values["d_ns"] == pytest.approx(0.5, abs=0.05)
+    assert values["td_ns"] == pytest.approx(0.5, abs=0.05)
+    assert values["notch_ns"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_wider_high_side_adds_vin_times_width(tmp_path):
+    extra = 60e-12
+    values = chop_post.figures(write_runs(tmp_path / "w.txt", widen=lambda t: extra,
+                                          test_widen=lambda t: extra))
+    assert values["hs_width_err_ps"] == pytest.approx(60.0, abs=15.0)
+    expected = VIN * extra / 2 * 1e9
+    for name, _, _, _ in chop_post.BLOCKS:
+        assert values[f"vs_err_{name}_nvs"] == pytest.approx(expected, rel=0.05)
+
+
+def test_short_notch_reads_negative(tmp_path):
+    values = chop_post.figures(write_runs(tmp_path / "w.txt", notch=0.8e-9))
+    assert values["vs_err_nvs"] == pytest.approx(-VD * 0.2e-9 / 2 * 1e9, rel=0.05)
+    assert values["notch_ns"] == pytest.approx(0.8, abs=0.05)
+
+
+def test_dead_times_are_not_swapped(tmp_path):
+    values = chop_post.figures(write_runs(tmp_path / "w.txt", dead=0.4e-9, dead_after=0.6e-9,
+                                          notch=1.0e-9))
+    assert values["d_ns"] == pytest.approx(0.4, abs=0.05)
+    assert values["td_ns"] == pytest.approx(0.6, abs=0.05)
+
+
+@pytest.mark.parametrize("b_extra, a_extra, worst_block", [(30e-12, -60e-12, "a_long"),
+                                                          (60e-12, -30e-12, "b_long")])
+def test_worst_block_in_both_orders(tmp_path, b_extra, a_extra, worst_block):
+    b_span, a_span = cycles_of("b_long"), cycles_of("a_long")
+
+    def widen(begin):
+        if b_span[0] < begin < b_span[1]:
+            return b_extra / 5
+        if a_span[0] < begin < a_span[1]:
+            return a_extra / 5
+        return 0.0
+
+    values = chop_post.figures(write_runs(tmp_path / "w.txt", test_widen=widen))
+    assert values["vs_err_nvs"] == pytest.approx(values[f"vs_err_{worst_block}_nvs"])
+    assert abs(values["vs_err_nvs"]) > 0.02
+
+
+@pytest.mark.parametrize("values, expected", [([40e-12, -70e-12], -70e-12),
+                                              ([-70e-12, 40e-12], -70e-12),
+                                              ([70e-12, -40e-12], 70e-12)])
+def test_worst_keeps_sign(values, expected):
+    assert chop_post.worst(values) == expected
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        chop_post.figures(tmp_path / "absent.txt")
+
+
+def test_missing_run_raises(tmp_path):
+    with pytest.raises(ValueError):
+        chop_post.figures(write_runs(tmp_path / "w.txt", runs=("all_a", "test")))
+
+
+def test_truncated_run_raises(tmp_path):
+    path = write_runs(tmp_path / "w.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-200]) + "\n")
+    with pytest.raises(ValueError):
+        chop_post.figures(path)
+
+
+def test_garbled_line_raises(tmp_path):
+    path = write_runs(tmp_path / "w.txt")
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5] + " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        chop_post.figures(path)
+
+
+def test_command_line_fails_without_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chop_post.main(["chop_post.py"]) != 0
+
+
+@pytest.mark.parametrize("transition, offset", [(0.2e-9, -0.1e-9), (-0.2e-9, 0.1e-9)])
+def test_split_error_recovers_transition_and_offset(transition, offset):
+    b_cycles = chop_post.RUNS["test"][chop_post.BLOCKS[0][2]:chop_post.BLOCKS[0][3] + 1].count("b")
+    a_cycles = chop_post.RUNS["test"][chop_post.BLOCKS[2][2]:chop_post.BLOCKS[2][3] + 1].count("a")
+    errors = {"b_long": transition + offset * b_cycles / 2,
+              "a_long": transition - offset * a_cycles / 2}
+    found = chop_post.split_error(errors)
+    assert found[0] == pytest.approx(transition, abs=1e-15)
+    assert found[1] == pytest.approx(offset, abs=1e-15)
+
+
+def test_split_error_needs_both_long_blocks():
+    with pytest.raises(KeyError):
+        chop_post.split_error({"b_long": 1e-10})
