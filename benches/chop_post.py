@@ -21,6 +21,7 @@ import numpy as np
 
 CLOCK_PERIOD = 1.0 / 256e6
 NOTCH_A = 2
+RAMP_LAG = 200 * 2.4e-12
 FIRST_START = 30e-9
 EDGE = 50e-12
 DIODE_LEVEL = -0.3
@@ -221,6 +222,47 @@ def block_errors(runs):
     return errors
 
 
+def bench_levels(vdd):
+    """Ramp top, peak-to-peak and vc of the deck at this supply."""
+    top = 0.53 * vdd
+    vpp = vdd / 3.3
+    return top, vpp, top - vpp + 1.62 / vdd * vpp
+
+
+def edge_delays(runs):
+    """Mean delay from a ramp crossing of vc to the pwm edge it makes, and
+    from a chop command edge to the pwm edge it makes, in s. The ramp node
+    lags its source by RAMP_LAG."""
+    starts, turns = cycle_times()
+    run = runs["all_a"]
+    time, pwm, vdd = run["time"], run["pwm"], run["vdd"]
+    top, vpp, vc = bench_levels(vdd)
+    rises = crossings(time, pwm, vdd / 2, True)
+    falls = crossings(time, pwm, vdd / 2, False)
+
+    def after(edges, at):
+        found = edges[(edges > at) & (edges < at + 10e-9)]
+        if len(found) == 0:
+            raise ValueError(f"chop_post: no pwm edge within 10 ns of {at * 1e9:.2f} ns")
+        return found[0] - at
+
+    crossing = []
+    for k in range(WARMUP, len(PERIODS)):
+        n = PERIODS[k]
+        valley = top - vpp * CODES[n] * n / FULL_SCALE
+        share = (top - vc) / (top - valley)
+        crossing.append(after(rises, starts[k] + share * (turns[k] - starts[k]) + RAMP_LAG))
+        crossing.append(after(falls, turns[k] + (1 - share) * (starts[k + 1] - turns[k]) + RAMP_LAG))
+
+    test = runs["test"]
+    rises = crossings(test["time"], test["pwm"], vdd / 2, True)
+    falls = crossings(test["time"], test["pwm"], vdd / 2, False)
+    positions = RUNS["test"]
+    chop = [after(rises if positions[k] == "b" else falls, starts[k])
+            for k in range(WARMUP, len(PERIODS)) if positions[k] != positions[k - 1]]
+    return float(np.mean(crossing)), float(np.mean(chop))
+
+
 def split_error(errors):
     """Per-transition error and per-B-cycle offset, in V s, from the two long
     blocks. A B run of m cycles inside A reads e_t + m e_b / 2 per
@@ -288,6 +330,9 @@ def figures(path):
     for name, value in errors.items():
         result[f"vs_err_{name}_nvs"] = value * 1e9
     transition, offset = split_error(errors)
+    crossing, chop = edge_delays(runs)
+    result["cross_delay_ns"] = crossing * 1e9
+    result["chop_delay_ns"] = chop * 1e9
     result["vs_transition_nvs"] = transition * 1e9
     result["vs_b_offset_nvs"] = offset * 1e9
     result["d_max_ns"] = float(np.max(before)) * 1e9

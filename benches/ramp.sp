@@ -27,7 +27,7 @@ Crun  run 0 20f
 * ------------------------------------------------------------------------------
 
 * The stimulus also sets tstop and the first and last judged cycles, which
-* start 1 us after run rises.
+* start 4 us after run rises, when the converter's chop starts.
 .include $ROOT/benches/ramp_stim.inc
 
 Rup    up_a     up_i     500
@@ -96,7 +96,7 @@ xw_vcen vcen 0 cparasitic c=30f
 .options method=gear reltol=1e-4
 
 .control
-save v(ramp) v(vcen) v(up) i(vavdd) v(xdut.xref.vx)
+save v(ramp) v(vcen) v(up) i(vavdd) v(xdut.xref.vx) v(xdut.tpb) v(xdut.vtop)
 tran 0.05n $&tstop 0 0.25n
 
 * reference current settling, taken on the reference resistor's voltage
@@ -123,6 +123,8 @@ let cnt18   = 0
 let upsum   = 0
 let dnsum   = 0
 let err_max = 0
+let mid_max = 0
+let end_max = 0
 let top_hi  = 0
 let top_lo  = 10
 let c = first
@@ -147,11 +149,24 @@ while c le last
   meas tran vu1 find v(ramp) at=$&a3
   let a4 = tend - 1n
   meas tran vc find v(vcen) at=$&a4
+  let am = tstart + 0.5*half
+  meas tran vcm find v(vcen) at=$&am
+  meas tran trs when v(xdut.tpb)=$&vmid fall=1 td=$&tturn
+  meas tran vend find v(ramp) at=$&trs
+  meas tran vrst find v(xdut.vtop) at=$&trs
   let dnsum = dnsum + (vd0 - vd1)
   let upsum = upsum + (vu1 - vu0)
   let err = vc - (top + valley)/2
   if abs(err) gt abs(err_max)
     let err_max = err
+  end
+  let err = vcm - (top + valley)/2
+  if abs(err) gt abs(mid_max)
+    let mid_max = err
+  end
+  let err = vend - vrst
+  if abs(err) gt abs(end_max)
+    let end_max = err
   end
   if top gt top_hi
     let top_hi = top
@@ -225,10 +240,12 @@ let vpp18_mv      = vpp18*1000
 let updown_ratio  = upsum/dnsum
 let vcen_err_mv   = err_max*1000
 let top_drift_mv  = (top_last - top_first)*1000
+let vcen_mid_err_mv = mid_max*1000
+let top_end_err_mv = end_max*1000
 let top_spread_mv = (top_hi - top_lo)*1000
 let iavdd_ua      = -iavg*1e6
 print match_pct vpp15_mv vpp16_mv vpp17_mv vpp18_mv
-print updown_ratio vcen_err_mv top_drift_mv top_spread_mv
+print updown_ratio vcen_err_mv vcen_mid_err_mv top_end_err_mv top_drift_mv top_spread_mv
 print ref_settle_ns ref_overshoot_pct iavdd_ua
 .endc
 .end

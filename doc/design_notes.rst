@@ -73,6 +73,64 @@ schematic or an extracted layout.
      - The harness includes spice/jaspur_analog.spice and
        spice/sequencer_io.spice itself.
 
+   * - The cycle model read 1 to 2 dB less spur suppression with a
+       low-side notch that changed no volt-seconds (model, 2.7 V, Vd = 0)
+     - Each comparator crossing was found from the state at the last event
+       with one refinement, so its error depended on how far ahead the
+       crossing lay, and a notch before the crossing changed that distance
+       in A cycles only.
+     - The crossing is iterated to convergence on vc at the crossing. With
+       Vd = 0 the notch now leaves the figure unchanged (22.13 dB both).
+   * - The model replayed other periods than the sequencer (38% matched)
+     - The model drew from the sorted set less the current period, while the
+       logic puts 18 in the place of the current period.
+     - model/sequence.py takes the logic's order.
+   * - Constant unit and lsb bits became tie cells in synthesis
+     - opt_dff removed flip-flops with a constant input, and keep did not
+       pass through the SystemVerilog front end.
+     - The 19 code bits are kit flip-flops instanced under SYNTHESIS.
+   * - Setup slack of -0.265 ns in the first flow run of the new sequencer
+     - The path ran from the gated-clock period register through the turn
+       comparison to the falling-edge turn register, which had been made to
+       rise half a period early for even N.
+     - up_fall follows up_mask, and even N takes up from the rising-edge
+       register.
+   * - High-side conduction 0.40 ns longer than pwm (driver bench, tt)
+     - The PMOS turns on early in the gp fall and off late in the gp rise.
+     - The d cell is asymmetric: a slow rise through rppd sets d, and a
+       strong pull-down passes the turn-off quickly.
+   * - Low side turned on while gp was still at 2.1 V (driver bench, tt)
+     - td was timed from the delayed command, and the 30 pF gp rise is
+       slower than that.
+     - td starts from an inverter that senses gp.
+   * - DAC current hardly followed the code (ramp bench, tt)
+     - The DAC sum node sat near 0.3 V, so the long units left saturation.
+     - A higher cascode gate and wider cascodes hold it at about 0.42 V.
+   * - Ramp amplitude depended on the code of the cycle before
+     - Units switched in their source kicked vbn and turned off slowly.
+     - The switch moved to the drain, smaller units, 10 pF on vbn and a
+       four-unit replica.
+   * - vtop and the reference sagged before run
+     - The held ramp drew the DAC current from the divider.
+     - A series switch opens the ramp's current path while run is low, and
+       the reference has its own divider.
+   * - The top restore pulse reached only 0.57 V, and was still on when the
+       down half began
+     - A minimum NAND drove a 300 fF coupling capacitor, and the DAC started
+       at once.
+     - Wider NANDs, and the DAC start delayed by two inverters.
+   * - The up half started 1 to 1.5 ns late, so the top ran low
+     - The dump node swung rail to rail.
+     - The up current is dumped only while up is low, through smaller
+       devices.
+   * - vcen stayed near 0 V at ss_cold
+     - Body effect in the run-low preset and the sampler.
+     - Bulks tied to their sources, wider devices, a larger coupling
+       capacitor.
+   * - Two signoff sim runs of one bench at once overwrote each other
+     - Both used the default folder build/signoff/NAME.
+     - Each concurrent run gets its own --out folder.
+
 2. Spur model findings
 ======================
 
@@ -129,12 +187,77 @@ value at the start of each interval, which showed the switch resistances as a
 second cause (11 dB). The levels are now the mean of both ends of each
 interval, and the resistances alone leave the spur at 20.7 dB.
 
-The model bench (model/bench.py) measures the comp3 elements and the switch
-resistances at each corner. At tt, 3.3 V, with the measured 0.60 and 0.40 ohm
-switches, it gives 7.3 dB at 0.125 MHz and a noise-floor rise of 8.8 dB
-(signoff sim, model bench, tt). Ramp amplitudes per period follow the code
-table, and the comparator and driver delays are still nominal, not taken from
-block runs.
+The first model bench (model/bench.py) measured the comp3 elements and the
+switch resistances at each corner and gave 7.3 dB at tt, 3.3 V with the plain
+driver (signoff sim, model bench, tt).
+
+2.1 Balanced driver and notch
+-----------------------------
+
+The model now has the balanced driver of the plan: the low side turns off at
+the pwm rise, the high side follows pwm d later on both edges, the low side
+turns on td after the high side is off, and a notch of d + td is placed 2
+clock periods after the start of every A cycle and at the turn of every B
+cycle that follows a B cycle. The table gives model runs with the loop of
+the new comp3 (R3 1.51 k, C2 0.173 pF), 150 mA, Vd 0.94 V, switches of 0.6 and
+0.4 ohm, 60 nV/sqrt(Hz) at the reference and 3 ns from a crossing to the low
+side turning off (build/work study runs, model only).
+
+.. list-table:: Balanced driver in the model, d = td = 0.5 ns unless stated
+   :header-rows: 1
+
+   * - Case
+     - 2.7 V
+     - 3.3 V
+     - 3.6 V
+   * - plain non-overlap driver, 1 ns
+     - 6.5 dB
+     -
+     - 6.3 dB
+   * - no dead time, no notch
+     - 22.3 dB
+     -
+     -
+   * - balanced, no notch
+     - 22.2 dB
+     -
+     -
+   * - balanced, notch (the plan's rule)
+     - 21.0 dB
+     - 22.4 dB
+     - 22.3 dB
+   * - same, notch at 1 or 3 clock periods in A cycles
+     - 20.8 and 20.0 dB
+     -
+     -
+   * - same, chop-made edges 1 ns before crossing-made ones
+     - 17.8 dB
+     -
+     -
+   * - same, +0.3 or -0.3 nV s per transition
+     - 16.7 and 22.4 dB
+     -
+     -
+
+Three results set the design. The notch costs about 1 dB at 2.7 V against no
+notch at all in the model, because the diode interval of a notch sits at
+another place in the cycle than the one it balances, and 2 clock periods is
+the best of the places tried. The figure is very sensitive to the sign of a
+residual error per transition, so the chop bench must report it signed, and
+a mismatch of 1 ns between chop-made and crossing-made edges costs 3 dB.
+
+The chop bench's long blocks are split into an error per A/B transition and
+an offset of every B cycle against an A cycle at the same duty, because a B
+run of m cycles inside A reads e_t + m e_b / 2 per transition and an A run
+inside B reads e_t - m e_b / 2. At tt, 3.3 V the first driver reads
+e_t = -0.06 nV s and e_b = -0.11 nV s, so most of its error is a per-cycle
+A/B offset. The bench also measures the delay from a ramp crossing and from
+a chop edge to the pwm edge it makes, and the model takes the difference.
+
+The model bench now runs the chop bench at its corner through the
+configuration's netlist and feeds d, td, the transition error, the B offset
+and the chop-edge lead to the model, with the body diode measured at 150 mA.
+Its figures are in section 5.
 
 3. Whole-circuit simulation
 ===========================

@@ -202,8 +202,8 @@ def main():
     r_high, r_low, v_diode = measure_switches(folder, vdd)
     chop = measure_chop(folder)
 
-    # The chop bench's error already holds the early chop-made edges, so the
-    # model gives chop-made and crossing-made edges the same delay.
+    # Chop-made edges take the chop bench's lead over crossing-made ones.
+    chop_delay = COMPARATOR_DELAY - (chop["cross_delay_ns"] - chop["chop_delay_ns"]) * 1e-9
     plant = converter.Plant(vin=vdd, r_high=r_high, r_low=r_low, v_diode=v_diode, i_load=0.15)
     vpp = vdd / 3.3
     # The long blocks of the chop bench split into an error per transition
@@ -212,7 +212,7 @@ def main():
     modulator = converter.Modulator(vpp={n: vpp * CODES[n] * n / K for n in CODES},
                                     top=0.53 * vdd, vref_noise=AMPLIFIER_NOISE,
                                     delay_rise=COMPARATOR_DELAY, delay_fall=COMPARATOR_DELAY,
-                                    chop_delay=COMPARATOR_DELAY,
+                                    chop_delay=chop_delay,
                                     d=chop["d_ns"] * 1e-9, td=chop["td_ns"] * 1e-9,
                                     notch_a=NOTCH_A * converter.TCLK,
                                     vs_error_ab=vs_error, vs_error_ba=vs_error,
@@ -226,7 +226,7 @@ def main():
     print(f"r_low_ohm = {r_low:.4f}")
     print(f"v_diode_v = {v_diode:.4f}")
     for name in ("d_ns", "td_ns", "notch_ns", "vs_err_nvs", "vs_transition_nvs", "vs_b_offset_nvs",
-                 "hs_width_err_ps"):
+                 "hs_width_err_ps", "cross_delay_ns", "chop_delay_ns"):
         print(f"chop_{name} = {chop[name]:.4f}")
     print(f"comp3_r1_ohm = {network.r1:.1f}")
     print(f"comp3_c1_pf = {network.c1 * 1e12:.3f}")

@@ -15,7 +15,8 @@ import chop_post  # noqa: E402
 
 VIN = 3.3
 VD = 0.94
-DUTY = 0.46
+DUTY = 1.62 / VIN
+LAG = chop_post.RAMP_LAG + 1e-9
 DELAY = 3e-9
 RAMP = 50e-12
 TCLK = chop_post.CLOCK_PERIOD
@@ -26,15 +27,16 @@ TCLK = chop_post.CLOCK_PERIOD
 # ----------------------------------------------------------------------------
 
 def pwm_intervals(positions):
-    """Ideal pulses of a sequence: A centred, B split across the cycle edges."""
+    """Pulses of a sequence, A centred and B split across the cycle edges,
+    with crossing-made edges LAG after the ramp node crosses vc."""
     starts, turns = chop_post.cycle_times()
     pieces = []
     for k, side in enumerate(positions):
         half = DUTY * (starts[k + 1] - starts[k]) / 2
         if side == "a":
-            pieces.append([turns[k] - half, turns[k] + half])
+            pieces.append([turns[k] - half + LAG, turns[k] + half + LAG])
         else:
-            pieces += [[starts[k], starts[k] + half], [starts[k + 1] - half, starts[k + 1]]]
+            pieces += [[starts[k], starts[k] + half + LAG], [starts[k + 1] - half + LAG, starts[k + 1]]]
     merged = [pieces[0]]
     for begin, end in pieces[1:]:
         if begin <= merged[-1][1] + 1e-15:
@@ -211,3 +213,59 @@ def test_split_error_recovers_transition_and_offset(transition, offset):
 def test_split_error_needs_both_long_blocks():
     with pytest.raises(KeyError):
         chop_post.split_error({"b_long": 1e-10})
+
+
+# ----------------------------------------------------------------------------
+# Edge delays
+# ----------------------------------------------------------------------------
+
+def synthetic_pwm(positions, crossing_delay, chop_delay, vdd=VIN):
+    """pwm of the deck's ramp and vc, each crossing-made edge late by
+    crossing_delay and each chop-made edge by chop_delay."""
+    starts, turns = chop_post.cycle_times()
+    top, vpp, vc = chop_post.bench_levels(vdd)
+    edges = []
+    for k, side in enumerate(positions):
+        n = chop_post.PERIODS[k]
+        valley = top - vpp * chop_post.CODES[n] * n / chop_post.FULL_SCALE
+        share = (top - vc) / (top - valley)
+        first = starts[k] + share * (turns[k] - starts[k]) + chop_post.RAMP_LAG + crossing_delay
+        second = turns[k] + (1 - share) * (starts[k + 1] - turns[k]) + chop_post.RAMP_LAG + crossing_delay
+        if side == "a":
+            if k > 0 and positions[k - 1] == "b":
+                edges.append((starts[k] + chop_delay, 0))
+            edges += [(first, 1), (second, 0)]
+        else:
+            if k == 0 or positions[k - 1] == "a":
+                edges.append((starts[k] + chop_delay, 1))
+            edges += [(first, 0), (second, 1)]
+    time, level = [0.0], [0.0]
+    for at, value in edges:
+        time += [at, at + RAMP]
+        level += [level[-1], value * vdd]
+    time.append(starts[-1] + 20e-9)
+    level.append(level[-1])
+    return {"time": np.array(time), "pwm": np.array(level), "sw": np.zeros(len(time)), "vdd": vdd}
+
+
+@pytest.mark.parametrize("crossing_delay, chop_delay", [(3e-9, 2e-9), (2e-9, 3e-9)])
+def test_edge_delays_read_both_paths(crossing_delay, chop_delay):
+    runs = {name: synthetic_pwm(chop_post.RUNS[name], crossing_delay, chop_delay)
+            for name in chop_post.ORDER}
+    crossing, chop = chop_post.edge_delays(runs)
+    # the edges are measured at half swing, a quarter of the 50 ps ramp late
+    assert crossing == pytest.approx(crossing_delay + RAMP / 2, abs=2e-12)
+    assert chop == pytest.approx(chop_delay + RAMP / 2, abs=2e-12)
+
+
+def test_edge_delays_fail_without_edges():
+    runs = {name: synthetic_pwm(chop_post.RUNS[name], 3e-9, 2e-9) for name in chop_post.ORDER}
+    runs["test"]["pwm"] = np.zeros_like(runs["test"]["pwm"])
+    with pytest.raises(ValueError):
+        chop_post.edge_delays(runs)
+
+
+def test_figures_report_the_edge_delays(tmp_path):
+    values = chop_post.figures(write_runs(tmp_path / "w.txt"))
+    assert values["cross_delay_ns"] == pytest.approx((1e-9 + RAMP / 2) * 1e9, abs=0.002)
+    assert values["chop_delay_ns"] == pytest.approx(RAMP / 2 * 1e9, abs=0.002)

@@ -9,16 +9,19 @@ switching fundamental without moving the output.
 
 The converter is a voltage-mode loop with centre-aligned PWM and VIN feed-forward. The ramp is a triangle whose
 slope is set by a segmented current-steering DAC whose code follows each hop, so the ramp amplitude stays the
-same at every period.
+same at every period. The DAC reference is a continuous-time current proportional to avdd, so the ramp amplitude
+follows the battery and the loop gain stays constant. The driver keeps the high-side conduction equal to the pwm
+pulse and adds a low-side notch of one dead-time pair to every cycle that starts fewer than two pulses, so every
+cycle holds the same diode time whatever its chop history.
 
 ## 1. Block diagram
 
 ```
- clk 256 MHz ──► sequencer (SV, 1.2 V) ──code[7:0], up, sc──────► ramp ──ramp, vcen──┐
- hop_sel, chop_en, en ─┘   └── chop, run ──► level shifters ─chop─► pwmcomp ◄────────┘
-                                                                      ▲ vc    │ pwm
- vref (soft start) ──► erramp + comp3 (type III) ─────────────────────┘       ▼
-        fb ◄──────────────────────────────────────────── vout         driver (dead time)
+ clk 256 MHz ──► sequencer (SV, 1.2 V) ──unit, lsb, up────────────► ramp ──ramp, vcen──┐
+ hop_sel, chop_en, en ─┘   └── chop, notch, run ──► level shifters ─chop─► pwmcomp ◄──┘
+                                         └──notch──► driver ◄── pwm ──────────┘ ▲ vc
+ vref (soft start) ──► erramp + comp3 (type III) ───────────────────────────────┘
+        fb ◄──────────────────────────────────────────── vout     driver (dead time, notch)
                                                            │                  │ gp, gn
  battery ── pvdd, avdd                  C 470 nF ◄── L 470 nH ◄── sw ◄── powerstage
 ```
@@ -28,15 +31,20 @@ The inductor, capacitor, load, reference, bias current and clock belong to the t
 | Cell | Source | Contents |
 |---|---|---|
 | bias | xschem/bias.sch | mirrors of the 10 µA bench current |
-| ramp | xschem/ramp.sch | 19-cell DAC, switched-capacitor reference from avdd, 2.4 pF ramp capacitor, top restore, vcen samplers |
+| ramp | spice/ramp.spice | ramp generator over the leaf cells below, with its wire loads |
+| ramp_ref | xschem/ramp_ref.sch | continuous-time DAC reference from filtered avdd, restore and centre levels |
+| ramp_unit | xschem/ramp_unit.sch | DAC unit of 16 LSB, one source and one switch, instanced 15 times |
+| ramp_binary | xschem/ramp_binary.sch | DAC cells of 8, 4, 2 and 1 LSB |
+| ramp_steer | xschem/ramp_steer.sch | up source kept biased through the down half, steering, top restore, 1.6 pF ramp capacitor |
+| ramp_vcen | xschem/ramp_vcen.sch | centre of the triangle |
 | erramp | xschem/erramp.sch | two-stage Miller amplifier with PMOS input |
 | comp3 | xschem/comp3.sch | type-III network in rppd and cap_cmim |
 | pwmcomp | xschem/pwmcomp.sch | continuous-time comparator with the A/B gate swap |
-| lvlshift | xschem/lvlshift.sch | 1.2 V to avdd level shifter |
-| driver | xschem/driver.sch | non-overlap logic, dead time, tapered buffers |
+| lvlshift | xschem/lvlshift.sch | 1.2 V to avdd level shifter (chop, notch, run) |
+| driver | xschem/driver.sch | high side delayed by d on both edges, low side off until td after it, notch of d + td, tapered buffers |
 | powerstage | xschem/powerstage.sch | sg13_hv high-side PMOS and low-side NMOS |
 | jaspur_analog | spice/jaspur_analog.spice | the analog top, with wire loads between blocks |
-| sequencer | rtl/sequencer.sv | LFSR hop and chop, period counter, ramp turn, DAC code |
+| sequencer | rtl/sequencer.sv | LFSR hop and chop, period counter, ramp turn, thermometer DAC code, notch command, run 32 cycles after en |
 
 ## 2. Results
 
@@ -82,6 +90,13 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make sim` | netlists the cells, compiles the sequencer, runs the whole converter at the typical corner, prints its figures and writes build/converter_tt.png (Vout and the switching node) |
 | `make test` | runs the project's own tests (measurement scripts, spectrum code, model) and the sequencer bench |
+
+Longer runs are make targets outside CI, each writing its log under build/:
+
+| Command | What it does |
+|---|---|
+| `make crossed` | the shortest bench of each block at the crossed corners (ss hot, ff cold at 2.7 V, ss with bcs passives, ff with wcs passives), configuration signoff/extra/crossed.toml |
+| `make restart` | the whole converter with en dropped and raised again into a charged output, at tt, ss_cold and ff_hot, configuration signoff/extra/restart.toml |
 
 `bash .ci/run` is what continuous integration runs: it installs the packages, builds everything, runs `make test`
 and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
