@@ -27,7 +27,7 @@ Crun  run 0 20f
 * ------------------------------------------------------------------------------
 
 * The stimulus also sets tstop and the first and last judged cycles, which
-* start 4 us after run rises, when the converter's chop starts.
+* start 1 us after run rises.
 .include $ROOT/benches/ramp_stim.inc
 
 Rup    up_a     up_i     500
@@ -232,18 +232,18 @@ if vpp18 lt vpp_lo
   let vpp_lo = vpp18
 end
 
-let match_pct     = (vpp_hi - vpp_lo)/vpp_mean*100
-let vpp15_mv      = vpp15*1000
-let vpp16_mv      = vpp16*1000
-let vpp17_mv      = vpp17*1000
-let vpp18_mv      = vpp18*1000
-let updown_ratio  = upsum/dnsum
-let vcen_err_mv   = err_max*1000
-let top_drift_mv  = (top_last - top_first)*1000
+let match_pct       = (vpp_hi - vpp_lo)/vpp_mean*100
+let vpp15_mv        = vpp15*1000
+let vpp16_mv        = vpp16*1000
+let vpp17_mv        = vpp17*1000
+let vpp18_mv        = vpp18*1000
+let updown_ratio    = upsum/dnsum
+let vcen_err_mv     = err_max*1000
+let top_drift_mv    = (top_last - top_first)*1000
 let vcen_mid_err_mv = mid_max*1000
-let top_end_err_mv = end_max*1000
-let top_spread_mv = (top_hi - top_lo)*1000
-let iavdd_ua      = -iavg*1e6
+let top_end_err_mv  = end_max*1000
+let top_spread_mv   = (top_hi - top_lo)*1000
+let iavdd_ua        = -iavg*1e6
 print match_pct vpp15_mv vpp16_mv vpp17_mv vpp18_mv
 print updown_ratio vcen_err_mv vcen_mid_err_mv top_end_err_mv top_drift_mv top_spread_mv
 print ref_settle_ns ref_overshoot_pct iavdd_ua

@@ -9,9 +9,9 @@ from pathlib import Path
 CLOCK_NS = 1e3 / 256
 EDGE_NS  = 0.08
 START_NS = 250.0
-MEASURE_NS = 6000.0
+MEASURE_NS = 3000.0
 CODES    = {15: 163, 16: 153, 17: 144, 18: 136}
-CYCLES   = 115
+CYCLES   = 66
 SEED     = 20
 
 

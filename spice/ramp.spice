@@ -11,8 +11,8 @@
 * ----------------------------------------------------------------------------
 
 xref   avdd vdig vss ibp vbn vcn vtop vcasp vexp vdump              ramp_ref
-xsteer avdd vdig vss up idac vbn vcn vcasp vdump run ramp tpb         ramp_steer
-xvcen  vss vbn run tpb ramp vtop vexp vcen                          ramp_vcen
+xsteer avdd vdig vss up idac vbn vcn vcasp vdump run ramp tpb vpb     ramp_steer
+xvcen  vss vbn run tpb vpb ramp vtop vexp vcen                      ramp_vcen
 
 * ----------------------------------------------------------------------------
 * DAC: 15 units of 16 LSB and the binary cells
@@ -43,8 +43,8 @@ xw_idac idac vss cparasitic c=40f
 xw_vbn  vbn  vss cparasitic c=40f
 xw_vcn  vcn  vss cparasitic c=10f
 xw_tpb  tpb  vss cparasitic c=5f
+xw_vpb  vpb  vss cparasitic c=5f
 xw_vtop vtop vss cparasitic c=10f
 xw_vexp vexp vss cparasitic c=10f
-xw_vcasp vcasp vss cparasitic c=10f
 
 .ends ramp

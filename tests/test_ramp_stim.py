@@ -21,8 +21,8 @@ def edges(line):
 
 def padded(head):
     """head, then periods that reach the bench's measure window"""
-    tail = [16, 17, 18, 15] * 40
-    return head + tail[:110]
+    tail = [16, 17, 18, 15] * 20
+    return head + tail[:60]
 
 
 def source(lines, name):

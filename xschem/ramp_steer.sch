@@ -113,26 +113,26 @@ C {lab_pin.sym} 580 1170 0 1 {name=l66 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 1230 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1200 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {series pair} 600 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1200 0 0 {name=Mvp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1200 0 0 {name=Mvp1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1200 0 0 {name=l69 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1140 1170 0 1 {name=l70 sig_type=std_logic lab=vdig}
-C {lab_pin.sym} 1140 1230 0 1 {name=l71 sig_type=std_logic lab=dmp}
+C {lab_pin.sym} 1140 1230 0 1 {name=l71 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 1140 1200 0 1 {name=l72 sig_type=std_logic lab=vdig}
 T {drives the sampler coupling cap} 1160 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=Mvp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 1200 0 0 {name=l73 sig_type=std_logic lab=updd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=Mvp2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 1200 0 0 {name=l73 sig_type=std_logic lab=updb}
 C {lab_pin.sym} 1700 1170 0 1 {name=l74 sig_type=std_logic lab=vdig}
-C {lab_pin.sym} 1700 1230 0 1 {name=l75 sig_type=std_logic lab=dmp}
+C {lab_pin.sym} 1700 1230 0 1 {name=l75 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 1700 1200 0 1 {name=l76 sig_type=std_logic lab=vdig}
 T {parallel pair} 1720 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1200 0 0 {name=Mvn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1200 0 0 {name=Mvn1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1200 0 0 {name=l77 sig_type=std_logic lab=up}
-C {lab_pin.sym} 2260 1170 0 1 {name=l78 sig_type=std_logic lab=dmp}
+C {lab_pin.sym} 2260 1170 0 1 {name=l78 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 2260 1230 0 1 {name=l79 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 2260 1200 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {series pair, wide for the 500 fF load} 2280 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=Mvn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 1200 0 0 {name=l81 sig_type=std_logic lab=updd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=Mvn2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1200 0 0 {name=l81 sig_type=std_logic lab=updb}
 C {lab_pin.sym} 2820 1170 0 1 {name=l82 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 2820 1230 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 1200 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -184,48 +184,43 @@ T {Up source} -60 2300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=Mpd l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 0 {name=l113 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 2370 0 1 {name=l114 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 2430 0 1 {name=l115 sig_type=std_logic lab=q}
+C {lab_pin.sym} 20 2430 0 1 {name=l115 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 2400 0 1 {name=l116 sig_type=std_logic lab=avdd}
 T {up diode} 40 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 2400 0 0 {name=Mpcd l=0.45u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2400 0 0 {name=l117 sig_type=std_logic lab=vcasp}
-C {lab_pin.sym} 580 2370 0 1 {name=l118 sig_type=std_logic lab=q}
-C {lab_pin.sym} 580 2430 0 1 {name=l119 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 2400 0 0 {name=Mpu l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2400 0 0 {name=l117 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 580 2370 0 1 {name=l118 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 580 2430 0 1 {name=l119 sig_type=std_logic lab=y}
 C {lab_pin.sym} 580 2400 0 1 {name=l120 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 2400 0 0 {name=Mpu l=1u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 2400 0 0 {name=l121 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1140 2370 0 1 {name=l122 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 2430 0 1 {name=l123 sig_type=std_logic lab=y}
+T {up source, 1:1, always conducting} 600 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 2400 0 0 {name=Mpc l=0.45u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2400 0 0 {name=l121 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1140 2370 0 1 {name=l122 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1140 2430 0 1 {name=l123 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1140 2400 0 1 {name=l124 sig_type=std_logic lab=avdd}
-T {up source, 1:1, always conducting} 1160 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=Mpc l=0.45u w=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 2400 0 0 {name=l125 sig_type=std_logic lab=vcasp}
-C {lab_pin.sym} 1700 2370 0 1 {name=l126 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1700 2430 0 1 {name=l127 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1700 2400 0 1 {name=l128 sig_type=std_logic lab=avdd}
-T {up cascode, off when y is pulled down} 1720 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 2400 0 0 {name=Mrun l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2400 0 0 {name=l129 sig_type=std_logic lab=run}
-C {lab_pin.sym} 2260 2370 0 1 {name=l130 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 2260 2430 0 1 {name=l131 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2260 2400 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {opens the ramp while run is low} 2280 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2400 0 0 {name=Mpx l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 2400 0 0 {name=l133 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 2820 2370 0 1 {name=l134 sig_type=std_logic lab=y}
-C {lab_pin.sym} 2820 2430 0 1 {name=l135 sig_type=std_logic lab=yd}
-C {lab_pin.sym} 2820 2400 0 1 {name=l136 sig_type=std_logic lab=avdd}
-T {takes the up current while up is low} 2840 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=Mdv1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2800 0 0 {name=l137 sig_type=std_logic lab=dmp}
-C {lab_pin.sym} 20 2770 0 1 {name=l138 sig_type=std_logic lab=yd}
-C {lab_pin.sym} 20 2830 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2800 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {dump switch} 40 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 2800 0 0 {name=Cr model=cap_cmim w=32.66u l=32.66u m=1 spiceprefix=X}
-C {lab_pin.sym} 560 2770 0 0 {name=l141 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 560 2830 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {1.6 pF: 1 V in a half period at 59 to 70 uA} 600 2730 0 0 0.2 0.2 {}
+T {up cascode, off when y is pulled down} 1160 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2400 0 0 {name=Mrun l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 2400 0 0 {name=l125 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1700 2370 0 1 {name=l126 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1700 2430 0 1 {name=l127 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1700 2400 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {opens the ramp while run is low} 1720 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2400 0 0 {name=Mpx l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2400 0 0 {name=l129 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 2260 2370 0 1 {name=l130 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2260 2430 0 1 {name=l131 sig_type=std_logic lab=yd}
+C {lab_pin.sym} 2260 2400 0 1 {name=l132 sig_type=std_logic lab=avdd}
+T {takes the up current while up is low} 2280 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2400 0 0 {name=Mdv1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 2400 0 0 {name=l133 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2820 2370 0 1 {name=l134 sig_type=std_logic lab=yd}
+C {lab_pin.sym} 2820 2430 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 2400 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {dump switch} 2840 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=Cr model=cap_cmim w=32.66u l=32.66u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 0 {name=l137 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 0 2830 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {1.6 pF: 1 V in a half period at 59 to 70 uA} 40 2730 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=avdd}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=vdig}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
@@ -238,3 +233,4 @@ C {ipin.sym} -400 -440 0 0 {name=p8 lab=vdump}
 C {ipin.sym} -400 -420 0 0 {name=p9 lab=run}
 C {iopin.sym} -400 -400 0 0 {name=p10 lab=ramp}
 C {opin.sym} -400 -380 0 0 {name=p11 lab=tpb}
+C {opin.sym} -400 -360 0 0 {name=p12 lab=vpb}
