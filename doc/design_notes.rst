@@ -264,11 +264,17 @@ Its figures are in section 5.
 
 The whole converter is simulated with every analog block as transistors and
 the sequencer co-simulated in Icarus through d_cosim, with its 256 MHz clock
-inside the digital simulation. The circuit holds about 360 high-voltage and
-60 low-voltage PSP103 devices, 170 of them in the ramp cell. The table below
-gives the measured cost of the runs made so far. All are schematic runs at tt.
+inside the digital simulation. Every deck starts from rest with no .ic, limits
+its step to 0.25 ns, and waits for run 32 cycles after en (about 2.1 us). The
+circuit now holds about 290 MOS devices, 89 of them in the ramp.
 
-.. list-table:: Whole-circuit runs at tt
+3.1 First cut
+-------------
+
+The runs of the first cut, with its 32 MHz switched-capacitor reference and
+175 ramp devices, are kept for comparison. All are schematic runs at tt.
+
+.. list-table:: Whole-circuit runs of the first cut at tt
    :header-rows: 1
 
    * - Run
@@ -296,28 +302,63 @@ gives the measured cost of the runs made so far. All are schematic runs at tt.
      - 20 min
      - stopped, time step too small at bat_in
 
-A converter run costs about 3 CPU minutes per simulated microsecond, so the
-12 us converter deck needs about 35 minutes against the 10 minutes aimed at
-(finding DR9), and no whole-circuit run has yet reached its end. Each
-switching edge takes about 100 time points and each point about 25 ms, most of
-it PSP103 evaluation. The ramp cell is nearly half of the devices. The driver
-and switches alone, with a source for pwm, runs 8 us cleanly with sharp or
-runt pwm edges and with negative inductor current, and the comparator alone
-crosses a slow ramp cleanly, so the remaining time-step failures come from an
-interaction not yet isolated. They fall while the ramp is still settling
-from rest, when the comparator sees vc and the ramp nearly equal for a long
-time. The CI time of the whole configuration follows from these runs, and
-every whole-circuit row stays pending until they complete.
+One complete CI run of the first cut took 61 minutes of wall time and 359 CPU
+minutes, ending SIGNOFF OPEN, with every whole-circuit run stopped early.
 
-The converter deck was shortened to 12 us to fit the CI time: the load steps
-at 5 us, and ripple and the A/B duty difference are taken over the last 3 us
-instead of the planned 5 us. A 3 us window of one sequence understates the
-long-record ripple (case SR4), which the model is meant to cover.
+3.2 Continuous-time ramp, balanced driver
+-----------------------------------------
 
-One complete CI run (.ci/run on a clean clone, 8 cores) took 61 minutes of
-wall time and 359 CPU minutes, ending SIGNOFF OPEN. Nearly all of it is the
-whole-circuit decks: the converter runs stop at 3.5 to 3.8 us, the start-up
-runs reach their 30-minute limit and the power run stops at 7.0 us.
+The table gives the runs of the present design. CPU time is the ngspice
+process's user time on a machine shared with other runs, and points are the
+time points written by the deck.
+
+.. list-table:: Whole-circuit runs, schematic, tt, 3.3 V
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - CPU time
+     - Points
+     - Result
+   * - converter, short record, ramp before its last sizes
+     - 3.0 us
+     - 147 s
+     - 16,369
+     - completed, 49 CPU s per us, no switching yet
+   * - converter, full deck, ramp before its last sizes
+     - 17.5 us
+     - 1,514 s
+     - 148,818
+     - completed, 86.5 CPU s per us and 8.5 points per ns; Vout 1.411 V at
+       20 mA and 1.479 V at 150 mA, ripple 53 mV, step 44 mV, A cycles 14.6%
+       more duty than B cycles
+   * - converter, full deck, final ramp (fourth cut), comparator tails
+       doubled, driver during its third attempt
+     - 17.5 us
+     - 1,662 s
+     - 150,543
+     - completed, 95 CPU s per us; Vout 1.374 V at 20 mA (rising
+       42 mV/us) and 1.482 V at 150 mA, error 8.4%, ripple 26 mV (21 mV of
+       it the settling slope), step 72 mV, A cycles 7.0% more duty than B
+The short record was run first to measure the cost of a point, as the plan
+asks, before the full deck. No run stopped on a time-step failure or a NaN.
+The whole-circuit cost fell from about 215 to 87 CPU s per simulated us with
+the continuous-time reference, the leaner ramp and the 0.25 ns step.
+
+3.3 Settling of the loop
+------------------------
+
+The complete runs read the 20 mA point 5 to 8% low because Vout still rises
+through the deck: it follows the 2 us soft start about 0.8 V behind, then
+closes the gap with a time constant of 3 to 5 us (1.38 V at 9 us, 1.43 V at
+12 us and 1.48 V at 16 us in the second run). The cycle model shows the same
+tail. Started 100 mV low at 3.3 V and 150 mA with the present comp3, its
+output error is -47 mV after 2 us, -25 mV after 4 us and -13 mV after 6 us;
+with C1 halved (first zero near 250 kHz) it is -39, -15 and -6 mV. This is
+the pole of the integrator that sits near the two zeros (finding DR13), not a
+slew limit. Moving the zeros up and starting the 20 mA window later are the
+two remedies. Neither was run on the whole circuit, because each deck change
+costs a CI run of about 75 minutes.
 
 4. Ramp cell attempts
 =====================
@@ -348,3 +389,131 @@ from rest were attempted three times, each a ramp bench run on the schematic.
      - the reference still needs several microseconds from rest; the ss_cold
        failure moved from 48 ns to 2.45 us but stayed; tt 3.6 V failed;
        reverted to the second cut
+   * - fourth cut, continuous-time reference
+     - a PMOS-input amplifier and follower force 0.2 avdd onto an rppd, with
+       its own 2 pF divider filter; 15 unit cells of 60 um2 switched in the
+       drain, binary cells, a 1:1 up mirror kept biased, zero-current
+       plateaus at top and valley, a 1.6 pF ramp capacitor, vcen from a
+       capacitive divider reset to the top and sampled at the valley; 89 MOS
+     - starts from rest with no .ic, reference settled in 0.69 to 0.86 us;
+       match 0.23 to 0.75% at every corner and 0.50 to 0.87% over the 20
+       mismatch samples; vcen -69 to +46 mV off the centre; up/down 0.990 to
+       1.010; top drift up to 39 mV; 124 to 177 uA; kept
+   * - fifth cut, mean-value vcen
+     - vcen as a three-pole RC of the ramp itself (250 k and 0.36 pF, 150 k
+       and 0.6 pF, 150 k and 1 pF), preset while run is low; a cascoded up
+       diode; equal dump plateaus at both turns
+     - tt 3.3 V: vcen -11.7 mV, up/down 1.012, top 62 mV short before the
+       restore; without the valley plateau -9.8 mV, up/down 1.012, and
+       -17.6 mV at ff_hot 3.6 V. Not better than the fourth cut, reverted
+
+The fourth cut meets the ramp rows on the schematic, but its vcen and slope
+errors are each about a hundred times the 0.1% per-cycle duty budget. The
+fifth cut showed that a DC mirror check of the up source reads 1.0000 to
+1.0004 at every corner, so the 1.2% left in the transient comes from
+elsewhere (the restore device's leakage and the down cascode's drain on the
+ramp are the candidates), and that a plain RC mean cannot settle within the
+chop's 4 us hold-off while holding the comparator's chop-swap charge below
+0.5 mV. A slope servo that trims the up source from the ramp's level just
+before the restore, and a comparator that pumps no charge into vcen, are the
+next steps.
+
+5. Driver and spur attempts
+===========================
+
+The spur row is judged by the model bench, which runs the chop bench at its
+corner and feeds its dead times, transition error, B-cycle offset and
+chop-edge lead to the cycle model. The table gives the attempts, each at tt
+(schematic block runs, model figures).
+
+.. list-table:: Attempts on spur_suppression
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Chop bench (tt)
+     - spur_db (model)
+   * - 1
+     - balanced driver with notch, inverter and RC delay cells; the worst
+       block error applied to every transition
+     - 2.7 V: d 0.68 ns, td 0.81 ns, vs_err +0.39 nV s
+     - 15.0 dB at 2.7 V
+   * - 2
+     - same driver; the error split into a transition error and a B-cycle
+       offset, and the chop-edge lead measured
+     - 2.7 V: transition +0.20, B offset -0.08 nV s, lead 0.20 ns
+     - 17.0 dB at 2.7 V
+   * - 3
+     - delay cells matched on both edges, gate buffers skewed to equal
+       turn-on and turn-off, notch from copies of the same cells; a 65 fF
+       capacitor from ramp to the comparator's ramp-pair tail removes the
+       B-cycle offset, tails doubled to 80 uA
+     - 2.7 V: d 0.56, td 0.50 ns, transition +0.15, B offset +0.03 nV s;
+       3.6 V: transition -0.15, B offset -0.08 nV s
+     - 18.6 dB at 2.7 V, 21.5 dB at 3.6 V
+
+The third driver meets its own targets at every corner on the driver bench:
+high-side width within 33 ps of pwm, d 0.43 to 0.57 ns, td 0.39 to 0.54 ns,
+notch within 34 ps of d + td and gate edges under 1 ns. The remaining error
+is in the comparator. At each chop edge the first stage starts and finishes
+its flip at levels set by the duty, so the B-to-A edge comes up to 0.35 ns
+later than the A-to-B edge at a duty of 0.6 and up to 0.31 ns earlier at
+0.45, and every B run gains or loses VIN times that difference. Integrating
+pwm instead of sw over the same blocks gives the same error, so it is not the
+driver's. Equalising the two first-stage outputs at each chop edge is the next
+step. The row stays pending with the corner figures of the CI run in the
+datasheet.
+
+Driver attempts on the driver bench (tt to ff_hot, schematic) before the
+third: RC delay cells gave a width error of +305 ps and d of 1.18 ns; a slow
+notch path left the notch 443 ps short; larger buffers left width errors of
+-102 to 0 ps; a low-threshold second stage cut the width spread to 20 ps but
+with a -140 ps offset. The third driver raised the gate-drive current at tt
+from 1.97 to 3.17 mA, about 4 mW at 3.3 V, mostly short-circuit current in
+the low-threshold stage, and the comparator's current from 143 to 228 uA.
+
+6. Crossed corners and restart
+==============================
+
+The shortest bench of each block was run once at the crossed corners with
+`make crossed` (configuration signoff/extra/crossed.toml): ss at 125 C and
+2.7 V with wcs passives, ff at -40 C and 2.7 V with bcs passives, ss at
+-40 C with bcs passives and ff at 125 C with wcs passives. The table gives the
+runs of the error amplifier, loop, level shifter and first driver (schematic).
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - erramp gain, GBW, phase margin
+     - 73.3 dB, 105 MHz, 92 deg
+     - 75.1 dB, 230 MHz, 79 deg
+     - 75.5 dB, 203 MHz, 82 deg
+     - 72.9 dB, 115 MHz, 92 deg
+   * - loop phase margin, crossover
+     - 75.8 deg, 1.44 MHz
+     - 81.8 deg, 0.95 MHz
+     - 81.7 deg, 0.95 MHz
+     - 76.0 deg, 1.43 MHz
+   * - lvlshift delay
+     - 1.02 ns
+     - 0.45 ns
+     - 0.83 ns
+     - 0.52 ns
+   * - first driver d, td
+     - 0.80, 1.13 ns
+     - 0.46, 0.52 ns
+     - 0.56, 0.79 ns
+     - 0.54, 0.46 ns
+
+Every amplifier stays stable and every self-biased block starts at the
+crossed corners. The level shifter's 1.02 ns at ss hot misses its 1 ns target
+by 20 ps and is listed. The driver row is of the first driver; the third
+driver and the new ramp were not run at the crossed corners, and the
+comparator's crossed runs printed only raw edge times. The restart of en into
+a charged output (`make restart`) is built but was not run.
+
