@@ -168,14 +168,14 @@ model figures with nominal delays, not yet taken from block runs.
      - 20.4 dB
      - 1.93 MHz
 
-The ideal case reproduces the plan's 20.6 dB. A run of m B cycles holds m + 1
+The ideal case reproduces the 20.6 dB of Jaspur architecture, section 2. A run of m B cycles holds m + 1
 pulses, because the first and last B cycles carry half-pulses that start or
 end on a chop edge. Each extra pulse loses one dead time of high-side
 conduction at its rising edge and adds one diode interval at its falling edge,
 about (VIN + 2 Vd) times the dead time, or 4.7 nV s against 100 nV s a cycle.
 The volt-seconds then follow the random A/B transitions with a white
 low-frequency spectrum, and the LC resonance lifts it into the largest spur.
-This is a per-cycle duty error of about 2% rms, twenty times the plan's 0.1%
+This is a per-cycle duty error of about 2% rms, twenty times the 0.1%
 budget for all sources together. Taking the A-to-B chop edge early by
 (VIN + 2 Vd) td / VIN restores the hump-limited figure. The sequencer cannot
 place that edge finely enough with its clock (a 1.95 ns lead gives 14.3 dB),
@@ -194,7 +194,7 @@ driver (signoff sim, model bench, tt).
 2.1 Balanced driver and notch
 -----------------------------
 
-The model now has the balanced driver of the plan: the low side turns off at
+The model now has the balanced driver of Jaspur architecture, section 2.1: the low side turns off at
 the pwm rise, the high side follows pwm d later on both edges, the low side
 turns on td after the high side is off, and a notch of d + td is placed 2
 clock periods after the start of every A cycle and at the turn of every B
@@ -222,7 +222,7 @@ side turning off (build/work study runs, model only).
      - 22.2 dB
      -
      -
-   * - balanced, notch (the plan's rule)
+   * - balanced, notch (rule of section 2.1)
      - 21.0 dB
      - 22.4 dB
      - 22.3 dB
@@ -332,16 +332,17 @@ time points written by the deck.
      - completed, 86.5 CPU s per us and 8.5 points per ns; Vout 1.411 V at
        20 mA and 1.479 V at 150 mA, ripple 53 mV, step 44 mV, A cycles 14.6%
        more duty than B cycles
-   * - converter, full deck, final ramp (fourth cut), comparator tails
-       doubled, driver during its third attempt
+   * - converter, full deck, ramp of the fourth cut, driver and
+       comparator of the third attempt (the design of the CI run)
      - 17.5 us
      - 1,662 s
      - 150,543
      - completed, 95 CPU s per us; Vout 1.374 V at 20 mA (rising
        42 mV/us) and 1.482 V at 150 mA, error 8.4%, ripple 26 mV (21 mV of
        it the settling slope), step 72 mV, A cycles 7.0% more duty than B
-The short record was run first to measure the cost of a point, as the plan
-asks, before the full deck. No run stopped on a time-step failure or a NaN.
+
+The short record was run first to measure the cost of a point before the
+full deck. No run stopped on a time-step failure or a NaN.
 The whole-circuit cost fell from about 215 to 87 CPU s per simulated us with
 the continuous-time reference, the leaner ramp and the 0.25 ns step.
 
@@ -461,8 +462,10 @@ later than the A-to-B edge at a duty of 0.6 and up to 0.31 ns earlier at
 0.45, and every B run gains or loses VIN times that difference. Integrating
 pwm instead of sw over the same blocks gives the same error, so it is not the
 driver's. Equalising the two first-stage outputs at each chop edge is the next
-step. The row stays pending with the corner figures of the CI run in the
-datasheet.
+step. In the CI run the model bench with the third attempt reads 18.59 and
+21.53 dB at tt, 19.35 dB at ss_cold 2.7 V and 17.65 and 20.04 dB at ff_hot,
+with transition errors of +0.10 to +0.15 nV s at 2.7 V and -0.15 nV s at tt
+3.6 V, so the row stays pending at 2.7 V.
 
 Driver attempts on the driver bench (tt to ff_hot, schematic) before the
 third: RC delay cells gave a width error of +305 ps and d of 1.18 ns; a slow
@@ -510,10 +513,71 @@ runs of the error amplifier, loop, level shifter and first driver (schematic).
      - 0.56, 0.79 ns
      - 0.54, 0.46 ns
 
+The present driver, comparator and ramp were run at the same corners
+afterwards (schematic).
+
+.. list-table:: Crossed corners of the present driver, comparator and ramp
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - driver d, td
+     - 0.68, 0.59 ns
+     - 0.44, 0.41 ns
+     - 0.53, 0.39 ns
+     - 0.45, 0.54 ns
+   * - driver width error, notch - (d + td)
+     - +40, -21 ps
+     - +5, -13 ps
+     - +32, -34 ps
+     - -6, +21 ps
+   * - pwmcomp delay, slope skew
+     - 2.75 ns, 13 ps
+     - 2.06 ns, 24 ps
+     - 2.25 ns, 9 ps
+     - 2.89 ns, 81 ps
+   * - pwmcomp chop edges, up and down
+     - 2.03, 1.77 ns
+     - 1.40, 1.08 ns
+     - 1.62, 1.34 ns
+     - 1.58, 1.34 ns
+   * - ramp match, up/down, vcen error
+     - 0.06%, 0.995, -68 mV
+     - 0.85%, 0.999, +33 mV
+     - 0.51%, 0.983, -12 mV
+     - 0.59%, 1.012, -45 mV
+   * - ramp reference settling
+     - 1,015 ns
+     - 614 ns
+     - 646 ns
+     - 915 ns
+
 Every amplifier stays stable and every self-biased block starts at the
-crossed corners. The level shifter's 1.02 ns at ss hot misses its 1 ns target
-by 20 ps and is listed. The driver row is of the first driver; the third
-driver and the new ramp were not run at the crossed corners, and the
-comparator's crossed runs printed only raw edge times. The restart of en into
-a charged output (`make restart`) is built but was not run.
+crossed corners, and the ramp row holds. Four targets are missed there and
+listed: the level shifter's 1.02 ns at ss hot (1 ns), the driver's d of
+0.68 ns at ss hot (0.6 ns), the comparator's slope skew of 81 ps at ff with
+wcs passives (30 ps), and the ramp reference's 1.015 us at ss hot (1 us).
+
+The restart of en into a charged output (`make restart`, configuration
+signoff/extra/restart.toml) was run at tt only (3.3 V, 20 mA, schematic), on a
+machine loaded by a CI run. en falls at 7 us and rises at 8 us, and run
+follows 32 cycles later. Vout stood at 1.246 V when en fell, because it was
+still on the loop's settling tail, fell to 1.133 V while both switches were off
+and peaked at 1.305 V after the restart, with no burst of full duty. sw
+peaked at 4.15 V in the restart's switching edges. The restart was not run at
+ss_cold and ff_hot, and not from a settled 1.5 V output.
+
+7. CI time
+==========
+
+A complete .ci/run on a clean clone, on 8 cores, took 62 minutes of wall time
+and 413 CPU minutes, against the 30 minutes aimed at and the 120-minute limit.
+The 14 whole-circuit runs (7 converter, 6 start-up, 1 power) take nearly all
+of it: a converter run of 17.5 us costs 25 to 30 CPU minutes and a start-up
+run of 15 us about 22, so the first eight runs in parallel set most of the
+wall time. Each deck's `minutes` is about three times its measured run (80,
+70 and 50). The crossed-corner and restart runs are make targets outside CI.
 

@@ -127,10 +127,13 @@ is kept with the shortest run that shows it and its state here.
    * - SR2
      - Edges made by the chop switch have a different delay from edges made
        by the ramp.
-     - Still open and listed. The comparator bench measures chop-made edges
-       0.6 to 1.2 ns earlier than ramp-crossing edges. The model has a
-       separate chop-edge delay but is not yet fed from that bench.
-     - pwmcomp bench chop_edge_diff_ns.
+     - Measured and fed to the model. The chop bench reads the delay from a
+       ramp crossing and from a chop edge to the pwm edge at each corner
+       (chop-made edges from 0.31 ns later to 0.39 ns earlier than crossing-made
+       ones), and the model bench applies
+       the difference. The two chop edges also differ from each other with
+       duty, which stays open.
+     - chop bench cross_delay_ns and chop_delay_ns; model bench.
    * - SR3
      - The odd-N turn on the falling clock edge depends on clock duty and on
        routed delays, which the benches make ideal.
@@ -169,10 +172,10 @@ is kept with the shortest run that shows it and its state here.
        which the LC resonance lifts to the largest spur: 7.4 dB with 1 ns of
        dead time alone, 5.6 dB with all non-idealities (model, tt, 3.3 V,
        150 mA).
-     - Open. It needs a dead-time compensation of the chop-made edges or a
-       far shorter dead time, and the same review as any change to the
-       architecture.
-     - model bench spur_db, pending.
+     - Taken into the plan as DR11: the balanced driver and the low-side
+       notch are built, and the model bench reads 17.65 to 21.53 dB with
+       the chop bench's errors at each corner. Still pending at 2.7 V.
+     - model bench spur_db (row spur_suppression), pending.
 
 4. Findings of the second plan review
 =====================================
