@@ -463,7 +463,8 @@ later than the A-to-B edge at a duty of 0.6 and up to 0.31 ns earlier at
 pwm instead of sw over the same blocks gives the same error, so it is not the
 driver's. Equalising the two first-stage outputs at each chop edge is the next
 step. In the CI run the model bench with the third attempt reads 18.59 and
-21.53 dB at tt, 19.35 dB at ss_cold 2.7 V and 17.65 and 20.04 dB at ff_hot,
+21.53 dB at tt, 19.35 and 20.28 dB at ss_cold and 17.65 and 20.04 dB at ff_hot
+(2.7 and 3.6 V),
 with transition errors of +0.10 to +0.15 nV s at 2.7 V and -0.15 nV s at tt
 3.6 V, so the row stays pending at 2.7 V.
 
@@ -575,6 +576,9 @@ ss_cold and ff_hot, and not from a settled 1.5 V output.
 
 A complete .ci/run on a clean clone, on 8 cores, took 62 minutes of wall time
 and 413 CPU minutes, against the 30 minutes aimed at and the 120-minute limit.
+A second run of the same design, with the crossed-corner and restart runs
+sharing the machine, took 74 minutes and 482 CPU minutes and ended SIGNOFF
+OPEN.
 The 14 whole-circuit runs (7 converter, 6 start-up, 1 power) take nearly all
 of it: a converter run of 17.5 us costs 25 to 30 CPU minutes and a start-up
 run of 15 us about 22, so the first eight runs in parallel set most of the
