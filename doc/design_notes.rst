@@ -575,8 +575,9 @@ ss_cold and ff_hot, and not from a settled 1.5 V output.
 ==========
 
 A complete .ci/run on a clean clone, on 8 cores, took 62 minutes of wall time
-and 413 CPU minutes, against the 30 minutes aimed at and the 120-minute limit.
-A second run of the same design, with the crossed-corner and restart runs
+and 413 CPU minutes, against the 30 minutes aimed at and the 120-minute limit,
+and ended SIGNOFF FAIL because two pending rows had nothing failing under
+them (start-up peak and controller current were met). A second run of the same design, with the crossed-corner and restart runs
 sharing the machine, took 74 minutes and 482 CPU minutes and ended SIGNOFF
 OPEN.
 The 14 whole-circuit runs (7 converter, 6 start-up, 1 power) take nearly all
