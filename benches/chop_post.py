@@ -19,6 +19,8 @@ import sys
 
 import numpy as np
 
+from converter_post import crossings
+
 CLOCK_PERIOD = 1.0 / 256e6
 NOTCH_A = 2
 RAMP_LAG = 200 * 2.4e-12
@@ -175,14 +177,6 @@ def read_runs(path):
         result[name] = {"time": time, "sw": data[:, 1], "pwm": data[:, 2],
                         "vdd": float(np.median(data[:, 3]))}
     return result
-
-
-def crossings(time, value, threshold, rising):
-    above = value > threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1]] if rising else index[~above[index + 1]]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def integral(time, value, begin, end):

@@ -21,7 +21,6 @@ import chop_post  # noqa: E402
 
 AMPLIFIER_NOISE = 60e-9        # V/sqrt(Hz) at the reference, estimate
 COMPARATOR_DELAY = 3e-9        # crossing to the low side turning off, estimate
-NOTCH_A = 2                    # clock periods from an A cycle's start to its notch
 NOISE_BAND = (1e3, 10e3)
 NOISE_RBW = 1.5e3
 CODES = {15: 163, 16: 153, 17: 144, 18: 136}
@@ -214,7 +213,7 @@ def main():
                                     delay_rise=COMPARATOR_DELAY, delay_fall=COMPARATOR_DELAY,
                                     chop_delay=chop_delay,
                                     d=chop["d_ns"] * 1e-9, td=chop["td_ns"] * 1e-9,
-                                    notch_a=NOTCH_A * converter.TCLK,
+                                    notch_a=chop_post.NOTCH_A * converter.TCLK,
                                     vs_error_ab=vs_error, vs_error_ba=vs_error,
                                     b_offset=chop["vs_b_offset_nvs"] * 1e-9)
 

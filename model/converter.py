@@ -268,6 +268,20 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         run_to(end)
         enter("low", now)
 
+    # Each crossing is iterated to convergence on vc at the crossing, so its
+    # error does not depend on how far ahead of it the state stands. It reads
+    # the cycle's start, position and centre from the loop below.
+    def crossing(place):
+        at = now - start
+        for _ in range(8):
+            vc = segments.advance(mode, state, max(at - (now - start), 0.0))[4]
+            threshold = vc if not b_cycle else 2 * centre - vc
+            moved = place(threshold)
+            if abs(moved - at) < 1e-13:
+                return moved
+            at = moved
+        return at
+
     enter("low", 0.0)
     previous_b = False
 
@@ -303,19 +317,6 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         notch_b = b_cycle and previous_b
         if balanced and modulator.notch and not b_cycle:
             low_notch(start + modulator.notch_a + modulator.notch_delay)
-
-        # Each crossing is iterated to convergence on vc at the crossing, so
-        # its error does not depend on how far ahead of it the state stands.
-        def crossing(place):
-            at = now - start
-            for _ in range(8):
-                vc = segments.advance(mode, state, max(at - (now - start), 0.0))[4]
-                threshold = vc if not b_cycle else 2 * centre - vc
-                moved = place(threshold)
-                if abs(moved - at) < 1e-13:
-                    return moved
-                at = moved
-            return at
 
         # crossing on the falling half, then on the rising half
         first = crossing(lambda threshold: _clip((top - threshold) / down, 0.0, half))
