@@ -14,8 +14,8 @@
 .param hop1     = 1
 .param hop0     = 0
 .param chop_on  = 1
-.param t_step   = 9.5u
-.param t_stop   = 17.5u
+.param t_step   = 12u
+.param t_stop   = 20u
 
 * ----------------------------------------------------------------------------
 * Reference and load

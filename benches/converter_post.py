@@ -49,7 +49,10 @@ def cycle_stats(time, up, chop, pwm, logic_high, analog_high, window_start):
 
     A cycle starts where up falls. Its period N is its length in clock
     periods, its position is chop sampled mid-cycle (B when high), and its
-    duty is the time pwm spends high within it over its length."""
+    duty is the time pwm spends high within it over its length. A B pulse
+    straddles the cycle start, and the comparator's delay moves it across
+    that start, so only cycles between two of the same position count
+    towards the duty difference."""
     starts = crossings(time, up, logic_high / 2, rising=False)
     if len(starts) < 3:
         raise SystemExit("converter_post: fewer than three cycles in the record")
@@ -59,6 +62,7 @@ def cycle_stats(time, up, chop, pwm, logic_high, analog_high, window_start):
     duty = {"a": [], "b": []}
     pwm_high = pwm > analog_high / 2
 
+    sides = []
     for begin, end in zip(starts[:-1], starts[1:]):
         n = int(round((end - begin) / CLOCK_PERIOD))
         if n not in counts:
@@ -68,11 +72,16 @@ def cycle_stats(time, up, chop, pwm, logic_high, analog_high, window_start):
         middle = 0.5 * (begin + end)
         side = "b" if np.interp(middle, time, chop) > logic_high / 2 else "a"
         position[side] += 1
+        sides.append(side)
 
-        if begin >= window_start:
-            inside = (time >= begin) & (time < end)
-            steps = np.diff(time[inside], append=end)
-            duty[side].append(np.sum(steps * pwm_high[inside]) / (end - begin))
+    # inner cycles of runs of one position
+    for k in range(1, len(sides) - 1):
+        begin, end = starts[k], starts[k + 1]
+        if begin < window_start or not sides[k - 1] == sides[k] == sides[k + 1]:
+            continue
+        inside = (time >= begin) & (time < end)
+        steps = np.diff(time[inside], append=end)
+        duty[sides[k]].append(np.sum(steps * pwm_high[inside]) / (end - begin))
 
     if duty["a"] and duty["b"]:
         difference = 100.0 * (np.mean(duty["a"]) - np.mean(duty["b"]))
@@ -94,7 +103,8 @@ def main():
     print(f"cycles_a = {position['a']}")
     print(f"cycles_b = {position['b']}")
     if np.isnan(difference):
-        print("converter_post: no A or no B cycle in the last 3 us, so no A/B duty difference",
+        print("converter_post: no A or no B cycle between two of its kind in the last 3 us, "
+              "so no A/B duty difference",
               file=sys.stderr)
         sys.exit(1)
     print(f"ab_duty_diff_pct = {difference:.4f}")

@@ -13,7 +13,7 @@
 .param hop1     = 1
 .param hop0     = 0
 .param chop_on  = 1
-.param t_stop   = 10u
+.param t_stop   = 12.5u
 
 * ----------------------------------------------------------------------------
 * Reference and load

@@ -358,8 +358,79 @@ output error is -47 mV after 2 us, -25 mV after 4 us and -13 mV after 6 us;
 with C1 halved (first zero near 250 kHz) it is -39, -15 and -6 mV. This is
 the pole of the integrator that sits near the two zeros (finding DR13), not a
 slew limit. Moving the zeros up and starting the 20 mA window later are the
-two remedies. Neither was run on the whole circuit, because each deck change
-costs a CI run of about 75 minutes.
+two remedies.
+
+The lag is linear. The integrator's gain, VIN/Vpp/(R1 C1), sets a following
+error of the soft-start slope times R1 C1 Vpp/VIN, 0.85 V with C1 at 18.8 pF,
+and the loop gain at the zeros is only (VIN/Vpp)(R2/R1), about 1.1, so the
+doublet's slow pole carries most of it. An averaged loop of comp3, the
+pulse-width gain and the output filter (ideal amplifier) gives the comparison
+below, with the error after the end of a 2 us soft start at 20 mA.
+
+.. list-table:: First zero of comp3 against settling, averaged loop
+   :header-rows: 1
+
+   * - C1
+     - Crossover, phase margin
+     - Error 3 us and 5 us after the soft start
+     - Step 20 to 150 mA
+   * - 18.8 pF (first zero 125 kHz)
+     - 1.13 MHz, 82 deg
+     - 181 mV, 96 mV
+     - 33 mV
+   * - 6.3 pF
+     - 1.16 MHz, 70 deg
+     - 42 mV, 14 mV
+     - 29 mV
+   * - 4.7 pF (first zero 500 kHz)
+     - 1.18 MHz, 65 deg
+     - 28 mV, 8 mV
+     - 28 mV
+
+C1 was cut to 4.7 pF in one plate (integrator unity near 560 kHz). The loop
+bench reads 57.1 to 65.0 deg of phase margin and 12.0 to 14.9 dB of gain
+margin at the 12 points, and the planted fault with a tenth of the new C1
+still drops the margin to 0.6 deg. The whole-circuit runs of the new network
+(schematic, 3.3 V unless given) are in the table.
+
+.. list-table:: Whole-circuit runs with C1 at 4.7 pF
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - converter, tt
+     - Vout 1.473 V at 20 mA (rising 15 mV/us), 1.499 V at 150 mA (0.5 mV/us),
+       error 1.78%, ripple 13.5 mV, step 24 mV, A/B duty difference 7.0%
+   * - converter, ss_cold 3.6 V
+     - Vout 1.444 V at 20 mA (rising 29 mV/us), 1.498 V at 150 mA, error
+       3.76%, ripple 9.0 mV, step 48 mV, A/B duty difference 5.8%
+   * - power, tt
+     - efficiency 76.8% at 100 mA, controller 0.629 mA, Vout 1.463 V in the
+       window (rising 22 mV/us)
+
+The 150 mA window is now settled, but the 20 mA window still rises after
+the chop starts, 64 cycles after run and about 2 us before that window.
+
+3.4 A/B duty difference
+-----------------------
+
+The converter bench's A/B duty difference of 5.8 to 10% was wrong. It took the
+time pwm spends high within each cycle, but a B pulse straddles the cycle start
+and the comparator's 2.3 ns delay moves part of it into the next cycle, which
+at a change of position is an A cycle. The post script now counts only cycles
+between two of the same position. On the same runs it reads 1.56% at tt 3.3 V
+and -0.04% at ss_cold 3.6 V. The sw average over such cycles agrees: 1.532 V
+in A cycles and 1.500 V in B cycles at tt, about 1% of VIN.
+
+A debug run of the tt converter with the ramp saved (9 us, schematic) puts
+vcen within 2 mV of the centre of the sampled top and valley once the chop
+runs, so vcen is not the cause there. The ramp's turns differ instead: it
+spends 0.63 to 0.73 ns longer within 0.1 to 0.3 V of the valley than within
+the same depth of the top, so an A pulse, which holds the valley, is about
+0.7 ns longer than a B pulse for the same vc. At tt 3.3 V the ripple at
+150 mA is 13.5 mV with this difference and 9.0 mV at ss_cold 3.6 V without
+it. The cycle model, which has symmetric turns, gives 5.8 to 6.8 mV over
+3 us windows at tt 3.3 V.
 
 4. Ramp cell attempts
 =====================

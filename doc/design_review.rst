@@ -218,8 +218,11 @@ the run that covers it here.
      - high
      - Each deck starts from rest and sets its windows from the loop's
        settling: run about 2.1 us after en, a 2 us soft start, the 20 mA
-       window just before the step at 9.5 us, the ripple window from 5 us
+       window just before the step at 12 us, the ripple window from 5 us
        after the step. The decks print the settling slope of their windows.
+       The first zero of comp3 was moved from 125 to 500 kHz (C1 4.7 pF),
+       which shortens the time constant of the soft-start tail from 3 to 5 us
+       to about 1.7 us.
      - converter bench slope_20_mv_us and slope_150_mv_us, power bench
        slope_mv_us; the run times in the design notes.
    * - DR14

@@ -17,8 +17,9 @@ import converter_post  # noqa: E402
 TCLK = converter_post.CLOCK_PERIOD
 
 
-def synthetic(periods, positions, duty_a, duty_b, step=TCLK / 64):
-    """up, chop and pwm for a list of cycles, pulse A centred, B split."""
+def synthetic(periods, positions, duty_a, duty_b, step=TCLK / 64, delay=0.0):
+    """up, chop and pwm for a list of cycles, pulse A centred, B split, pwm
+    late by delay."""
     edges = 2 * TCLK + np.concatenate([[0.0], np.cumsum(np.array(periods) * TCLK)])
     time = np.arange(0.0, edges[-1] + 4 * TCLK, step)
     up = np.where(time < edges[0], 1.2, 0.0)
@@ -37,34 +38,53 @@ def synthetic(periods, positions, duty_a, duty_b, step=TCLK / 64):
     tail = time >= edges[-1]
     up[tail] = 0.0
     up[time >= edges[-1] + 2 * TCLK] = 1.2
+    if delay:
+        pwm = np.interp(time - delay, time, pwm, left=0.0)
     return time, up, chop, pwm
 
 
 def test_counts_and_duty_difference():
-    periods = [15, 16, 17, 18, 16, 15, 18, 17, 16, 18]
-    positions = ["a", "b", "a", "a", "b", "b", "a", "b", "a", "b"]
+    periods = [15, 16, 17, 18, 16, 15, 18, 17, 16, 18, 15, 16]
+    positions = ["a", "a", "a", "a", "b", "b", "b", "a", "b", "b", "b", "b"]
     time, up, chop, pwm = synthetic(periods, positions, 0.46, 0.44)
     counts, position, difference = converter_post.cycle_stats(time, up, chop, pwm, 1.2, 3.3, 0.0)
-    assert counts == {15: 2, 16: 3, 17: 2, 18: 3}
-    assert position == {"a": 5, "b": 5}
+    assert counts == {15: 3, 16: 4, 17: 2, 18: 3}
+    assert position == {"a": 5, "b": 7}
     assert difference == pytest.approx(2.0, abs=0.05)
 
 
 def test_duty_difference_sign_follows_position():
-    periods = [16, 17, 15, 18, 16, 17]
-    positions = ["a", "b", "a", "b", "a", "b"]
+    periods = [16, 17, 15, 18, 16, 17, 15, 18]
+    positions = ["a", "a", "a", "b", "b", "b", "b", "a"]
     time, up, chop, pwm = synthetic(periods, positions, 0.40, 0.45)
     _, _, difference = converter_post.cycle_stats(time, up, chop, pwm, 1.2, 3.3, 0.0)
     assert difference == pytest.approx(-5.0, abs=0.05)
 
 
+def test_comparator_delay_leaves_difference():
+    # 2.3 ns of pwm delay moves a tenth of a B pulse into the next cycle
+    periods = [16, 17, 15, 18, 16, 17, 15, 18, 16, 17, 16, 15, 18, 17]
+    positions = ["a", "b", "a", "a", "a", "b", "b", "b", "a", "b", "a", "b", "b", "a"]
+    time, up, chop, pwm = synthetic(periods, positions, 0.45, 0.45, delay=2.3e-9)
+    _, _, difference = converter_post.cycle_stats(time, up, chop, pwm, 1.2, 3.3, 0.0)
+    assert difference == pytest.approx(0.0, abs=0.2)
+
+
+def test_no_inner_cycle_gives_no_difference():
+    periods = [16, 17, 15, 18, 16, 17]
+    positions = ["a", "b", "a", "b", "a", "b"]
+    time, up, chop, pwm = synthetic(periods, positions, 0.45, 0.45)
+    _, _, difference = converter_post.cycle_stats(time, up, chop, pwm, 1.2, 3.3, 0.0)
+    assert np.isnan(difference)
+
+
 def test_window_excludes_early_cycles():
-    periods = [16] * 6
-    positions = ["a", "b"] * 3
+    periods = [16] * 10
+    positions = ["a", "a", "a", "b", "b", "b", "a", "a", "a", "b"]
     time, up, chop, pwm = synthetic(periods, positions, 0.5, 0.3)
     start = 2 * TCLK + 4 * 16 * TCLK - TCLK / 2
     counts, _, difference = converter_post.cycle_stats(time, up, chop, pwm, 1.2, 3.3, start)
-    assert counts[16] == 6
+    assert counts[16] == 10
     assert difference == pytest.approx(20.0, abs=0.1)
 
 
@@ -87,7 +107,7 @@ def run_post(folder):
 
 def test_main_prints_figures(tmp_path):
     periods = [15, 16, 17, 18] * 4
-    positions = ["a", "b"] * 8
+    positions = ["a", "a", "a", "b", "b", "b", "a", "b"] * 2
     time, up, chop, pwm = synthetic(periods, positions, 0.45, 0.45)
     write_wave(tmp_path / "converter_wave.txt", time, [up * 0 + 1.5, pwm, up, chop, pwm])
     result = run_post(tmp_path)

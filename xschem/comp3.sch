@@ -29,10 +29,10 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2 w=1u l=262.06u model=rppd body=vss spi
 C {lab_pin.sym} 800 -30 0 0 {name=l9 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 800 30 0 0 {name=l10 sig_type=std_logic lab=z2}
 T {67.8 kohm: crossover 1.1 MHz at tt} 840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C1 model=cap_cmim w=55.98u l=55.98u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C1 model=cap_cmim w=55.98u l=55.98u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l11 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 800 230 0 0 {name=l12 sig_type=std_logic lab=inn}
-T {18.8 pF in four plates: first zero 125 kHz} 840 190 0 0 0.2 0.2 {}
+T {4.7 pF: first zero 500 kHz, integrator unity near 560 kHz, so the soft-start lag settles in about 2 us (DR13)} 840 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C2 model=cap_cmim w=10.75u l=10.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 430 0 0 {name=l14 sig_type=std_logic lab=vc}
