@@ -8,6 +8,7 @@ pwmcomp: crossing delay over four ramp slopes, chop edge delay, A/B pulse width 
 .param vval   = 0.6
 .param vcdc   = 1.0
 .param vcendc = 1.1
+.param vchigh = 1.2
 .param tstart = 20n
 
 * ----------------------------------------------------------------------------
@@ -33,6 +34,7 @@ rvcen vcen_dc vcen 20k
 cvcen vcen 0 2p
 .ic v(vcen)={vcendc} v(vc)={vcdc} v(ramp)={vtop} v(xholda.vcen)={vcendc} v(xholda.vc)={vcdc} v(xholda.ramp)={vtop}
 + v(xholdb.vcen)={vcendc} v(xholdb.vc)={vcdc} v(xholdb.ramp)={vtop}
++ v(xhigh.vcen)={vcendc} v(xhigh.vc)={vchigh} v(xhigh.ramp)={vtop}
 
 .csparam tha_dc = {vcdc}
 .csparam thb_dc = {2 * vcendc - vcdc}
@@ -76,6 +78,30 @@ cwire  pwm 0 20f
 xholda avdd 0    ramp_src vc_src vcen_src pwma held
 xholdb avdd avdd ramp_src vc_src vcen_src pwmh held
 
+* ----------------------------------------------------------------------------
+* A second chopped comparator at a duty of 0.6, for the duty dependence of
+* the chop edges
+* ----------------------------------------------------------------------------
+.subckt chopped avdd vdig chop_src ramp_src vc_src vcen_src chop pwm
+xcbuf  chop_lv chop_src vdig 0 sg13g2_buf_1
+xls    avdd vdig 0 chop_lv chop lvlshift
+ibias  ibp 0 10u
+rramp  ramp_src ramp 200
+cramp  ramp 0 2.4p
+rvc    vc_src vc 2k
+cvc    vc 0 5p
+rvcen  vcen_src vcen 20k
+cvcen  vcen 0 2p
+xcmp   avdd 0 ibp chop vc ramp vcen pwm pwmcomp
+xlip   pwmb pwm avdd avdd sg13_hv_pmos w=1u l=0.45u
+xlin   pwmb pwm 0 0 sg13_hv_nmos w=0.5u l=0.45u
+xlnp   hon pwm avdd avdd sg13_hv_pmos w=1.5u l=0.45u
+xlnn   hon pwm 0 0 sg13_hv_nmos w=3u l=0.45u
+cwire  pwm 0 20f
+.ends
+vvch  vch_src 0 {vchigh}
+xhigh avdd vdig chop_src ramp_src vch_src vcen_src chopc pwmc chopped
+
 .options method=gear reltol=1e-4
 .control
 set periods = ( 70.3n 66.4n 62.5n 58.6n )
@@ -85,12 +111,13 @@ let drb = vector(4)
 let dfb = vector(4)
 let chop_up = 0
 let chop_dn = 0
+let chop_duty = 0
 let icomp = 0
 let qpump = 0
 let abw = 0
 let k = 0
 let vmid = 0
-save ramp vc vcen pwm chop pwma pwmh xholda.ramp xholdb.ramp i(vcmp) i(vmcen)
+save ramp vc vcen pwm chop pwma pwmh pwmc chopc xholda.ramp xholdb.ramp i(vcmp) i(vmcen)
 foreach per $periods
   alterparam period = $per
   reset
@@ -131,6 +158,13 @@ foreach per $periods
     meas tran q2 when pwm=vmid fall=1 td=t4
     let chop_up = q1 - c1
     let chop_dn = q2 - c2
+
+    * the same edges at a duty of 0.6: B-to-A minus A-to-B, less that at 0.4
+    meas tran c3 when chopc=vmid rise=1 td=t2
+    meas tran q3 when pwmc=vmid rise=1 td=t2
+    meas tran c4 when chopc=vmid fall=1 td=t4
+    meas tran q4 when pwmc=vmid fall=1 td=t4
+    let chop_duty = (q4 - c4) - (q3 - c3) - (chop_dn - chop_up)
     meas tran iavg avg i(vcmp) from=t1 to=t3
     let icomp = -iavg
     meas tran qa integ i(vmcen) from=t2 to=t4
@@ -163,12 +197,13 @@ let chop_edge_delay_ns = max(chop_up, chop_dn) * 1e9
 let chop_edge_diff_ns = chop_edge_delay_ns - delay_ns
 let chop_up_ns = chop_up * 1e9
 let chop_dn_ns = chop_dn * 1e9
+let chop_duty_ps = chop_duty * 1e12
 let ab_rise_ps = (drb[1] - dra[1]) * 1e12
 let ab_fall_ps = (dfb[1] - dfa[1]) * 1e12
 let icomp_ua = icomp * 1e6
 let vcen_charge_fc = -qpump * 1e15
 let ab_width_ps = abw * 1e12
 print dra dfa drb dfb
-print delay_ns delay_skew_ps chop_edge_delay_ns chop_edge_diff_ns chop_up_ns chop_dn_ns ab_rise_ps ab_fall_ps ab_width_ps icomp_ua vcen_charge_fc
+print delay_ns delay_skew_ps chop_edge_delay_ns chop_edge_diff_ns chop_up_ns chop_dn_ns chop_duty_ps ab_rise_ps ab_fall_ps ab_width_ps icomp_ua vcen_charge_fc
 .endc
 .end

@@ -190,15 +190,16 @@ C {lab_pin.sym} -20 1440 0 0 {name=p125 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 20 1410 0 1 {name=p126 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 20 1470 0 1 {name=p127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1440 0 1 {name=p128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1440 0 0 {name=MIP4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1440 0 0 {name=MIP4 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1440 0 0 {name=p129 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 540 1410 0 1 {name=p130 sig_type=std_logic lab=avdd}
+T {input devices next to o3 and gate devices next to the rails, so o3 carries only two small drains} 560 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1410 0 1 {name=p130 sig_type=std_logic lab=o3p}
 C {lab_pin.sym} 540 1470 0 1 {name=p131 sig_type=std_logic lab=o3}
 C {lab_pin.sym} 540 1440 0 1 {name=p132 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1440 0 0 {name=MIN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1440 0 0 {name=MIN4 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1440 0 0 {name=p133 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 1060 1410 0 1 {name=p134 sig_type=std_logic lab=o3}
-C {lab_pin.sym} 1060 1470 0 1 {name=p135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1470 0 1 {name=p135 sig_type=std_logic lab=o3n}
 C {lab_pin.sym} 1060 1440 0 1 {name=p136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1440 0 0 {name=MIP5 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 1440 0 0 {name=p137 sig_type=std_logic lab=o3}
@@ -245,6 +246,152 @@ C {lab_pin.sym} 2600 1830 0 0 {name=p166 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3120 1800 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3120 1770 0 0 {name=p167 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 3120 1830 0 0 {name=p168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2160 0 0 {name=MGP l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2160 0 0 {name=p201 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 20 2130 0 1 {name=p202 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 2190 0 1 {name=p203 sig_type=std_logic lab=o3p}
+C {lab_pin.sym} 20 2160 0 1 {name=p204 sig_type=std_logic lab=avdd}
+T {gated pull-up of o3, off while gp is high. Twice MIP4, so the series pair drives o3 like a single 2 um device} 60 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2160 0 0 {name=MGN l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2160 0 0 {name=p205 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 540 2130 0 1 {name=p206 sig_type=std_logic lab=o3n}
+C {lab_pin.sym} 540 2190 0 1 {name=p207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2160 0 1 {name=p208 sig_type=std_logic lab=vss}
+T {gated pull-down of o3, off while gn is low} 580 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2160 0 0 {name=MEP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2160 0 0 {name=p209 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1060 2130 0 1 {name=p210 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1060 2190 0 1 {name=p211 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1060 2160 0 1 {name=p212 sig_type=std_logic lab=avdd}
+T {local copies of chop, so the swap switches carry no extra load} 1100 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2160 0 0 {name=MEN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 2160 0 0 {name=p213 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1580 2130 0 1 {name=p214 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1580 2190 0 1 {name=p215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 2160 0 1 {name=p216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 2160 0 0 {name=MEP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 2160 0 0 {name=p217 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2100 2130 0 1 {name=p218 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 2100 2190 0 1 {name=p219 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 2100 2160 0 1 {name=p220 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2160 0 0 {name=MEN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 2160 0 0 {name=p221 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2620 2130 0 1 {name=p222 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 2620 2190 0 1 {name=p223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 2160 0 1 {name=p224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 2160 0 0 {name=MS1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 2160 0 0 {name=p225 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 3140 2130 0 1 {name=p226 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3140 2190 0 1 {name=p227 sig_type=std_logic lab=s1i}
+C {lab_pin.sym} 3140 2160 0 1 {name=p228 sig_type=std_logic lab=avdd}
+T {10 uA copy of MB. A chop edge charges s1 or s2 from this current, so the hold follows the bias
+current as the first stage does, and not the inverter speed, which varies twofold over the corners} 3180 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 2160 0 0 {name=MS1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2160 0 0 {name=p229 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 3660 2130 0 1 {name=p230 sig_type=std_logic lab=s1i}
+C {lab_pin.sym} 3660 2190 0 1 {name=p231 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 3660 2160 0 1 {name=p232 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2520 0 0 {name=MS1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2520 0 0 {name=p233 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 20 2490 0 1 {name=p234 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 2550 0 1 {name=p235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2520 0 1 {name=p236 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 2520 0 0 {name=CS1 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2490 0 0 {name=p237 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 520 2550 0 0 {name=p238 sig_type=std_logic lab=vss}
+T {about 3.4 fF against 2.2 fF on s2. The A-to-B release comes about 0.2 ns after the B-to-A release,
+which makes up for the slower falling edge of the chop level shifter} 580 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2520 0 0 {name=MS2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2520 0 0 {name=p239 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 1060 2490 0 1 {name=p240 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1060 2550 0 1 {name=p241 sig_type=std_logic lab=s2i}
+C {lab_pin.sym} 1060 2520 0 1 {name=p242 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2520 0 0 {name=MS2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 2520 0 0 {name=p243 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1580 2490 0 1 {name=p244 sig_type=std_logic lab=s2i}
+C {lab_pin.sym} 1580 2550 0 1 {name=p245 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1580 2520 0 1 {name=p246 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 2520 0 0 {name=MS2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 2520 0 0 {name=p247 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 2100 2490 0 1 {name=p248 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2100 2550 0 1 {name=p249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 2520 0 1 {name=p250 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 2520 0 0 {name=CS2 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 2490 0 0 {name=p251 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2600 2550 0 0 {name=p252 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 2520 0 0 {name=MDP3 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 2520 0 0 {name=p253 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 3140 2490 0 1 {name=p254 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3140 2550 0 1 {name=p255 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3140 2520 0 1 {name=p256 sig_type=std_logic lab=avdd}
+T {low threshold, so the starved ramp on s2 trips it near the NMOS threshold at any avdd} 3180 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 2520 0 0 {name=MDN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 2520 0 0 {name=p257 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 3660 2490 0 1 {name=p258 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3660 2550 0 1 {name=p259 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3660 2520 0 1 {name=p260 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=MDP4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2880 0 0 {name=p261 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 20 2850 0 1 {name=p262 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 2910 0 1 {name=p263 sig_type=std_logic lab=cdb}
+C {lab_pin.sym} 20 2880 0 1 {name=p264 sig_type=std_logic lab=avdd}
+T {drives both hold gates} 60 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2880 0 0 {name=MDN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2880 0 0 {name=p265 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 540 2850 0 1 {name=p266 sig_type=std_logic lab=cdb}
+C {lab_pin.sym} 540 2910 0 1 {name=p267 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2880 0 1 {name=p268 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 2880 0 0 {name=MAP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2880 0 0 {name=p269 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 1060 2850 0 1 {name=p270 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1060 2910 0 1 {name=p271 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1060 2880 0 1 {name=p272 sig_type=std_logic lab=avdd}
+T {gn is low from an A-to-B chop edge until the delay has run out} 1100 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2880 0 0 {name=MAP2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 2880 0 0 {name=p273 sig_type=std_logic lab=cdb}
+C {lab_pin.sym} 1580 2850 0 1 {name=p274 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1580 2910 0 1 {name=p275 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1580 2880 0 1 {name=p276 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 2880 0 0 {name=MAN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 2880 0 0 {name=p277 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 2100 2850 0 1 {name=p278 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 2100 2910 0 1 {name=p279 sig_type=std_logic lab=nandm}
+C {lab_pin.sym} 2100 2880 0 1 {name=p280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2880 0 0 {name=MAN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 2880 0 0 {name=p281 sig_type=std_logic lab=cdb}
+C {lab_pin.sym} 2620 2850 0 1 {name=p282 sig_type=std_logic lab=nandm}
+C {lab_pin.sym} 2620 2910 0 1 {name=p283 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 2880 0 1 {name=p284 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 2880 0 0 {name=MOP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 2880 0 0 {name=p285 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 3140 2850 0 1 {name=p286 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3140 2910 0 1 {name=p287 sig_type=std_logic lab=norm}
+C {lab_pin.sym} 3140 2880 0 1 {name=p288 sig_type=std_logic lab=avdd}
+T {gp is high from a B-to-A chop edge until the delay has run out} 3180 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 2880 0 0 {name=MOP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2880 0 0 {name=p289 sig_type=std_logic lab=cdb}
+C {lab_pin.sym} 3660 2850 0 1 {name=p290 sig_type=std_logic lab=norm}
+C {lab_pin.sym} 3660 2910 0 1 {name=p291 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3660 2880 0 1 {name=p292 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=MON1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3240 0 0 {name=p293 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 20 3210 0 1 {name=p294 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 20 3270 0 1 {name=p295 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3240 0 1 {name=p296 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3240 0 0 {name=MON2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 3240 0 0 {name=p297 sig_type=std_logic lab=cdb}
+C {lab_pin.sym} 540 3210 0 1 {name=p298 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 540 3270 0 1 {name=p299 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3240 0 1 {name=p300 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 3240 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1040 3210 0 0 {name=p301 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1040 3270 0 0 {name=p302 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 3240 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1560 3210 0 0 {name=p303 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1560 3270 0 0 {name=p304 sig_type=std_logic lab=vss}
+T {A chop edge swaps the ramp pair at once, but o3 may follow the flip only once the delay on s1 or s2 has run out.
+The flip is over by then at every duty, so both chop edges of pwm are timed by the release and not by levels
+that the duty sets in the first stage. Note that a B half-pulse shorter than the hold (about 1.5 ns) is lost.} 0 3420 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -560 0 0 {name=p169 lab=avdd}
 C {iopin.sym} -400 -540 0 0 {name=p170 lab=vss}
 C {iopin.sym} -400 -520 0 0 {name=p171 lab=ibp}
