@@ -9,9 +9,9 @@ PYTHON    ?= python3
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart
+.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart layout ramp-picture
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -103,3 +103,24 @@ restart: all
 	@mkdir -p build
 	signoff sim signoff/extra/restart.toml restart --corner tt,ss_cold,ff_hot \
 	    -j 3 --out build/restart 2>&1 | tee build/restart.log
+
+# ----------------------------------------------------------------------------
+# Ramp generator layout, drawn through Magic
+# ----------------------------------------------------------------------------
+
+RAMP_LEAVES := $(patsubst %,build/xschem/%.spice,ramp_ref ramp_unit ramp_binary ramp_steer ramp_vcen)
+
+layout: build/layout/ramp.gds build/spice/ramp.spice
+
+build/layout/ramp.gds: layout/ramp_layout.py spice/ramp.spice $(RAMP_LEAVES)
+	$(PYTHON) layout/ramp_layout.py build/layout
+
+# The drawn ramp carries its own wiring, so the wire loads are left out.
+build/spice/ramp.spice: spice/ramp.spice $(RAMP_LEAVES)
+	@mkdir -p $(@D)
+	grep -vi ' cparasitic ' spice/ramp.spice > $@.tmp
+	cat $(RAMP_LEAVES) >> $@.tmp
+	mv $@.tmp $@
+
+ramp-picture: build/layout/ramp.gds
+	$(PYTHON) layout/ramp_layout.py --png build/layout/ramp.gds doc/ramp_layout.png

@@ -17,6 +17,7 @@ Vavdd avdd 0 pwl(0 0 {trise} {vdd})
 Vvdig vdig 0 pwl(0 0 {trise} {vdig})
 Vaux  aux  0 pwl(0 0 {trise} {vdd})
 Iibias aux ibias 10u
+.include $ROOT/build/xschem/bias.spice
 xbias avdd 0 ibias ibp aux aux bias
 Vrun  run_a 0 pwl(0 0 {trun} 0 {trun + 0.2n} {vdd})
 Rrun  run_a run 1k

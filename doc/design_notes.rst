@@ -409,7 +409,75 @@ still drops the margin to 0.6 deg. The whole-circuit runs of the new network
        window (rising 22 mV/us)
 
 The 150 mA window is now settled, but the 20 mA window still rises after
-the chop starts, 64 cycles after run and about 2 us before that window.
+the chop starts, 64 cycles after run and about 2 us before that window. The
+whole-circuit decks were then lengthened: the converter steps the load at
+12 us and stops at 20 us, and the power deck stops at 12.5 us. The tail that
+remains has a time constant of about 1.7 us, the slowest pole of the averaged
+loop, so the 2.5 us more divide the error at the window by about four. At
+ss_cold 3.6 V the longer deck reads an error of 1.04%, a ripple of 9.4 mV and
+a step of 22.6 mV.
+
+The table gives the converter runs of the design that went to CI, comp3 with
+C1 at 4.7 pF, the held comparator output and the ramp's second delay stage
+(schematic, 20 us from rest, 0.25 ns step). Each run took about 37 CPU
+minutes (ngspice process time, seven runs and a start-up run sharing 8 cores)
+and the tt 3.3 V run wrote 175,821 points, about 110 CPU s per simulated us.
+
+.. list-table:: Converter runs, 20 us deck
+   :header-rows: 1
+
+   * - Point
+     - Error
+     - Ripple
+     - Step
+     - A/B duty difference
+     - 20 mA slope
+   * - tt 3.3 V
+     - 0.45%
+     - 10.3 mV
+     - 32.1 mV
+     - +0.15%
+     - 2.4 mV/us
+   * - tt 2.7 V
+     - 0.36%
+     - 8.4 mV
+     - 33.0 mV
+     - +0.07%
+     - 2.1 mV/us
+   * - tt 3.6 V
+     - 0.49%
+     - 10.8 mV
+     - 31.5 mV
+     - +0.17%
+     - 2.3 mV/us
+   * - ss_cold 2.7 V
+     - 0.78%
+     - 6.8 mV
+     - 23.0 mV
+     - -1.10%
+     - 5.9 mV/us
+   * - ss_cold 3.6 V
+     - 1.11%
+     - 8.8 mV
+     - 20.8 mV
+     - -1.32%
+     - 7.9 mV/us
+   * - ff_hot 2.7 V
+     - 0.22%
+     - 16.7 mV
+     - 41.8 mV
+     - +2.46%
+     - -1.4 mV/us
+   * - ff_hot 3.6 V
+     - 0.30%
+     - 23.8 mV
+     - 41.1 mV
+     - +2.67%
+     - -2.3 mV/us
+
+Regulation and the load step now hold at every point. The ripple is missed at
+tt 3.6 V and at ff_hot, where A cycles carry 2.5 to 2.7% more duty than B
+cycles. The start-up deck at tt 2.7 V peaks at 1.492 V with the new network.
 
 3.4 A/B duty difference
 -----------------------
@@ -479,6 +547,107 @@ from rest were attempted three times, each a ramp bench run on the schematic.
        restore; without the valley plateau -9.8 mV, up/down 1.012, and
        -17.6 mV at ff_hot 3.6 V. Not better than the fourth cut, reverted
 
+Five further attempts on vcen and the up/down ratio were made on the fourth
+cut (ramp bench, schematic, tt 3.3 V unless given, fixed seed).
+
+.. list-table:: vcen and slope attempts on the fourth cut
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - start
+     - fourth cut
+     - vcen -13.1 mV, up/down 1.0047 at tt; vcen -69 to +46 mV and up/down
+       0.990 to 1.010 over the corners
+   * - 1
+     - regulated gate for the down cascodes, cascoded up diode, up dump
+       gated by up and its delayed copy, a second RC delay, wider restore
+     - vcen +26.4 mV, up/down 1.0087, top 111 mV short; the mirror ratio in
+       the transient became 1.0002 but the regulation loop was too slow
+   * - 2
+     - long down cascodes on vcn, a level shift in the up path, narrower
+       steering switches
+     - vcen +112 mV, up/down 0.988; the dump node swings 2.6 V before the up
+       current starts
+   * - 3
+     - start timing kept, 15 kohm between the up diode and its cascode,
+       1 pF on vcn
+     - vcen -4.7 mV, up/down 1.0088; the rest is DAC current in the up half,
+       from vbn kicked 0.4 to 1.4 mV at each turn by the trickle device
+   * - 4
+     - 2 pF on vcn, small trickle device, down cascodes 80/1 um
+     - up/down 0.995 to 0.999 at every corner, vcen -80 to +116 mV
+   * - 5
+     - attempt 4 with the down half started about 1 ns later, the vcen hold
+       capacitor cut to 0.67 pF to split the sampler charge evenly, the
+       divider trimmed to 0.500
+     - vcen -22.6 to +34.3 mV, up/down 0.9954 to 0.9991 over the corners,
+       top drift up to 51 mV; 20 mismatch samples: match 0.10 to 0.48%,
+       up/down 0.987 to 1.016, vcen -13.8 to -3.2 mV
+
+None reached the 0.5 mV and 0.1% targets, and the fourth cut was kept. The
+ramp bench judges vcen from 1 us after run, while the top still moves under a
+restore that corrects only 25 to 35% of its error each cycle, so its vcen
+figure reads the drift more than the settled centre. In the converter, where
+the chop starts 4 us after run, the fourth cut's vcen lies within 2 mV of
+the centre of the sampled top and valley at tt 3.3 V (section 3.4), and the
+A/B duty difference is -0.04% at ss_cold 3.6 V, where the ramp bench reads
+-56 mV. The fifth attempt's 0.67 pF hold capacitor would also triple the
+step that the comparator's 3.5 to 4 fC of chop-swap charge makes on vcen.
+A stronger restore, a dump path of small swing and a sampler with a dummy
+switch are the next steps.
+
+The ramp's turns were then measured on the ramp bench with its waveform
+written out: the time within 0.2 V of the valley minus the time within 0.2 V
+of the top. The top turn is a plateau from up falling to the delayed up
+(updd) falling, set by lv gates and an RC. The valley turn lasts until the up
+current has recharged y and yd from the dump level, so it follows the up
+current instead. A second RC stage (3 kohm, 55 fF) before the last gate of the
+up delay lengthens the top turn. It cannot track the valley turn, and it was
+sized to split the spread over the corners.
+
+.. list-table:: Valley turn minus top turn, ramp bench, schematic
+   :header-rows: 1
+
+   * - Point
+     - Fourth cut
+     - 55 fF second stage (kept)
+     - 73 fF second stage
+     - 87 fF second stage
+   * - tt 3.3 V
+     - +0.78 ns
+     - +0.16 ns
+     - -0.02 ns
+     - -0.14 ns
+   * - ss_cold 2.7 V
+     - +0.58 ns
+     - -0.37 ns
+     - -0.63 ns
+     - not run
+   * - ss_cold 3.6 V
+     - not run
+     - -0.18 ns
+     - not run
+     - not run
+   * - ff_hot 2.7 V
+     - not run
+     - +0.98 ns
+     - not run
+     - not run
+   * - ff_hot 3.6 V
+     - +1.00 ns
+     - +0.53 ns
+     - +0.39 ns
+     - not run
+
+The cycle model with this difference as a B-cycle offset gives a ripple of
+6.8, 9.5, 12.1 and 15.7 mV at 3.3 V for 0, 0.3, 0.6 and 1.0 ns, so the
+ripple row needs the two turns within about 0.25 ns at every corner. A turn
+that tracks, either a dump path whose swing is small or a top plateau made by
+the same recharge as the valley, is the next step. The ramp rows hold with the
+second stage: match 0.09 to 0.65% at the five points run.
+
 The fourth cut meets the ramp rows on the schematic, but its vcen and slope
 errors are each about a hundred times the 0.1% per-cycle duty budget. The
 fifth cut showed that a DC mirror check of the up source reads 1.0000 to
@@ -523,6 +692,31 @@ chop-edge lead to the cycle model. The table gives the attempts, each at tt
      - 2.7 V: d 0.56, td 0.50 ns, transition +0.15, B offset +0.03 nV s;
        3.6 V: transition -0.15, B offset -0.08 nV s
      - 18.6 dB at 2.7 V, 21.5 dB at 3.6 V
+   * - 4
+     - comp3's first zero at 500 kHz (C1 4.7 pF); the comparator's output
+       inverter held off through each chop edge (gn after an A-to-B edge,
+       gp after a B-to-A edge) until a delay of two current-starved stages
+       on 10 uA copies of the bias runs out, 1.4 to 1.6 ns at every corner
+     - 2.7 V: transition +0.05, B offset +0.04 nV s, chop edges 2.726 and
+       2.718 ns; 3.6 V: transition +0.08, B offset -0.03 nV s
+     - 20.99 dB at 2.7 V
+
+In the fourth attempt both chop edges of pwm are set by the release of the
+held output stage, which comes after the first stage has finished its flip at
+any duty. Shorting the first-stage outputs at the edge was rejected, because
+the output could flip at the start of one chop edge and not of the other. The
+starved stages take CS1 larger than CS2, so the B-to-A edge is about 150 ps
+faster and offsets the level shifter's slower falling edge, which alone made
+the B-to-A edge 86 to 224 ps later at 2.7 V. A second chopped comparator at a
+duty of 0.6 in the comparator bench reads 329 ps of chop-edge difference
+before and about 0 ps after at tt 2.7 V. The hold costs 45 to 55 ps of
+crossing delay (2.82 ns at most against 3 ns) and 2 uA, and a B half-pulse
+shorter than the hold, about 1.5 ns, is lost. The chop bench then reads a
+transition error of -0.02 to +0.09 nV s and a worst block error within
+0.21 nV s at all six points (it was -0.41 to +0.31), and the model bench
+reads 20.99, 21.25 and 20.89 dB at tt, ss_cold and ff_hot 2.7 V. With the old
+comp3 the same comparator gives 19.95, 20.07 and 19.63 dB in the cycle model,
+so both changes are needed at 2.7 V.
 
 The third driver meets its own targets at every corner on the driver bench:
 high-side width within 33 ps of pwm, d 0.43 to 0.57 ns, td 0.39 to 0.54 ns,
@@ -546,6 +740,33 @@ notch path left the notch 443 ps short; larger buffers left width errors of
 with a -140 ps offset. The third driver raised the gate-drive current at tt
 from 1.97 to 3.17 mA, about 4 mW at 3.3 V, mostly short-circuit current in
 the low-threshold stage, and the comparator's current from 143 to 228 uA.
+
+5.1 Ramp layout
+---------------
+
+The ramp core is drawn by layout/ramp_layout.py, which reads the ramp's
+netlists and writes a Magic layout and its GDS into build/layout. The 15 DAC
+units and the four binary sources sit in one row, ordered from the centre
+outwards so that every thermometer code is centred, with their switches in
+the row below and dummies at both ends and along the source row. Each unit is
+drawn as one device, because halves for a two-dimensional centroid cost more
+routing and coupling than the row gains. The cell measures 236.0 by 490.3 um.
+
+The judgement of signoff/ramp.toml on the drawn ramp (KLayout DRC of the kit,
+Magic extraction, netgen LVS, ramp bench on the extracted netlist) read the
+following before CI. DRC found no error, LVS matched 118 devices and 27
+ports, and the extraction holds 1,800 fF of wiring. The ramp bench on the
+extracted ramp reads 0.081 and 0.554% at tt, 1.212 and 1.152% at ss_cold and
+0.247 and 0.325% at ff_hot (2.7 and 3.6 V), and 0.04 to 0.78% over the first
+14 of the 20 mismatch samples. A complete run on the layout before the ramp's
+second delay stage ended SIGNOFF PASS with the mismatch samples at 0.17 to
+0.88%, in 69 CPU minutes. The planted fault, a unit list that starts at 1, is
+caught by LVS. Two margins are thin on the extracted ramp. At ss_cold the
+restore edge of the bench's last cycle comes 24 ps before the end of the run,
+and the top ends 99 to 148 mV off with a drift of 30 to 77 mV, figures that
+the ramp bench prints but no row judges. Magic leaves the rppd EXTBlock layer
+out of its GDS, so the script adds it over each resistor strip with KLayout.
+The whole circuit in jaspur.toml still simulates the ramp's schematic.
 
 6. Crossed corners and restart
 ==============================

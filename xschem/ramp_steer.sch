@@ -53,17 +53,25 @@ C {lab_pin.sym} 580 430 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 400 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {half the PMOS width} 600 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 400 0 0 {name=Mi4p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 400 0 0 {name=l29 sig_type=std_logic lab=updb}
+C {lab_pin.sym} 1100 400 0 0 {name=l29 sig_type=std_logic lab=dly2}
 C {lab_pin.sym} 1140 370 0 1 {name=l30 sig_type=std_logic lab=vdig}
 C {lab_pin.sym} 1140 430 0 1 {name=l31 sig_type=std_logic lab=updd}
 C {lab_pin.sym} 1140 400 0 1 {name=l32 sig_type=std_logic lab=vdig}
 T {one more stage: the DAC starts after the restore ends} 1160 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=Mi4n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 400 0 0 {name=l33 sig_type=std_logic lab=updb}
+C {lab_pin.sym} 1660 400 0 0 {name=l33 sig_type=std_logic lab=dly2}
 C {lab_pin.sym} 1700 370 0 1 {name=l34 sig_type=std_logic lab=updd}
 C {lab_pin.sym} 1700 430 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 400 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {half the PMOS width} 1720 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 400 0 0 {name=Rdl2 w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 370 0 0 {name=l201 sig_type=std_logic lab=updb}
+C {lab_pin.sym} 2240 430 0 0 {name=l202 sig_type=std_logic lab=dly2}
+T {3 kohm} 2280 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=Cdl2 model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 370 0 0 {name=l203 sig_type=std_logic lab=dly2}
+C {lab_pin.sym} 2800 430 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {55 fF: lengthens the top turn towards the valley turn, where the up source first recharges y and yd} 2840 330 0 0 0.2 0.2 {}
 T {Down half and plateau pulses} -60 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mdp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l37 sig_type=std_logic lab=up}
