@@ -475,7 +475,10 @@ and the tt 3.3 V run wrote 175,821 points, about 110 CPU s per simulated us.
      - +2.67%
      - -2.3 mV/us
 
-Regulation and the load step now hold at every point. The ripple is missed at
+Regulation and the load step now hold at every point. In the CI run the
+power deck of 12.5 us reads an efficiency of 82.8% at 100 mA and 3.3 V with a
+window slope of 4.5 mV/us, against 76.8% from the 10 us deck whose window
+still rose 22 mV/us, and a controller current of 0.633 mA. The ripple is missed at
 tt 3.6 V and at ff_hot, where A cycles carry 2.5 to 2.7% more duty than B
 cycles. The start-up deck at tt 2.7 V peaks at 1.492 V with the new network.
 
@@ -848,6 +851,15 @@ afterwards (schematic).
      - 646 ns
      - 915 ns
 
+With comp3's first zero at 500 kHz, the held comparator output and the
+ramp's second delay stage, `make crossed` was run again (schematic). The loop
+reads 63.4, 58.4, 58.4 and 63.6 deg of phase margin with 9.5, 17.4, 17.2 and
+9.8 dB of gain margin at ss_hot, ff_cold, ss_bcs and ff_wcs, the comparator's
+delay is 2.84, 2.09, 2.33 and 2.94 ns with a slope skew of 14, 24, 10 and
+81 ps, the ramp match is 0.24 to 0.73% and the reference settles in
+1,015 ns at ss_hot. The level shifter and the driver are unchanged and read
+as before.
+
 Every amplifier stays stable and every self-biased block starts at the
 crossed corners, and the ramp row holds. Four targets are missed there and
 listed: the level shifter's 1.02 ns at ss hot (1 ns), the driver's d of
@@ -878,3 +890,12 @@ run of 15 us about 22, so the first eight runs in parallel set most of the
 wall time. Each deck's `minutes` is about three times its measured run (80,
 70 and 50). The crossed-corner and restart runs are make targets outside CI.
 
+
+With the 20 us converter deck, the 12.5 us power deck and signoff/ramp.toml
+run beside signoff/jaspur.toml, a complete .ci/run on a clean clone of commit
+0ae015c took 96 minutes of wall time and 669 CPU minutes, and ended
+SIGNOFF OPEN for jaspur.toml and SIGNOFF PASS for ramp.toml. The ramp
+configuration took 40 minutes beside the first wave of whole-circuit runs and
+halved their speed while it ran. The converter runs took about 37 CPU
+minutes each, and the power run only starts once a slot frees after the
+converters, so it ends last. The deck limits are 100, 70 and 60 minutes.
