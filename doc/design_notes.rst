@@ -858,7 +858,12 @@ reads 63.4, 58.4, 58.4 and 63.6 deg of phase margin with 9.5, 17.4, 17.2 and
 delay is 2.84, 2.09, 2.33 and 2.94 ns with a slope skew of 14, 24, 10 and
 81 ps, the ramp match is 0.24 to 0.73% and the reference settles in
 1,015 ns at ss_hot. The level shifter and the driver are unchanged and read
-as before.
+as before. One level-shifter attempt at ss_hot was run and not kept: wider
+input devices (M3 and M4 at 14 um) slowed the falling edge to 1.09 ns, while
+wider strong pull-ups (M11 to M14 at 3 um) with a 3 um output NMOS gave
+0.92 ns rising and 0.93 ns falling. It was held back because the comparator's
+chop hold is sized to offset the level shifter's present falling-edge delay,
+so a faster falling edge would move the chop bench's transition error.
 
 Every amplifier stays stable and every self-biased block starts at the
 crossed corners, and the ramp row holds. Four targets are missed there and
