@@ -9,7 +9,7 @@ PYTHON    ?= python3
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart layout ramp-picture
+.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart extracted layout ramp-picture
 
 all: netlist rtl layout
 
@@ -103,6 +103,15 @@ restart: all
 	@mkdir -p build
 	signoff sim signoff/extra/restart.toml restart --corner tt,ss_cold,ff_hot \
 	    -j 3 --out build/restart 2>&1 | tee build/restart.log
+
+# ----------------------------------------------------------------------------
+# Converter on the extracted ramp at each locked point, outside CI
+# ----------------------------------------------------------------------------
+
+extracted: all
+	@mkdir -p build
+	signoff sim signoff/extra/extracted.toml converter --corner tt,ss_cold,ff_hot \
+	    -j 7 --out build/extracted_converter 2>&1 | tee build/extracted_converter.log
 
 # ----------------------------------------------------------------------------
 # Ramp generator layout, drawn through Magic

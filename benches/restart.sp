@@ -11,9 +11,9 @@
 .param hop1     = 1
 .param hop0     = 0
 .param chop_on  = 1
-.param en_off   = 7u
-.param en_on    = 8u
-.param t_stop   = 14u
+.param en_off   = 10u
+.param en_on    = 11u
+.param t_stop   = 17u
 
 * ----------------------------------------------------------------------------
 * Reference, enable and load

@@ -872,13 +872,40 @@ listed: the level shifter's 1.02 ns at ss hot (1 ns), the driver's d of
 wcs passives (30 ps), and the ramp reference's 1.015 us at ss hot (1 us).
 
 The restart of en into a charged output (`make restart`, configuration
-signoff/extra/restart.toml) was run at tt only (3.3 V, 20 mA, schematic), on a
-machine loaded by a CI run. en falls at 7 us and rises at 8 us, and run
-follows 32 cycles later. Vout stood at 1.246 V when en fell, because it was
-still on the loop's settling tail, fell to 1.133 V while both switches were off
-and peaked at 1.305 V after the restart, with no burst of full duty. sw
-peaked at 4.15 V in the restart's switching edges. The restart was not run at
-ss_cold and ff_hot, and not from a settled 1.5 V output.
+signoff/extra/restart.toml) runs the whole circuit at 20 mA with the
+extracted ramp. en falls at 10 us, once the output has settled after the soft
+start, and rises at 11 us, and run follows 32 cycles later, so both switches
+stay off for about 3 us. The reference holds 0.75 V throughout, so the loop
+restarts from a clamped vc with no soft start. The table gives the run at
+each corner's own VIN.
+
+.. list-table:: Restart into a charged output, extracted ramp
+   :header-rows: 1
+
+   * - Corner
+     - Vout before en falls
+     - Lowest Vout
+     - Peak after the restart
+     - sw peak
+   * - tt 3.3 V
+     - 1.481 V
+     - 1.354 V
+     - 1.480 V
+     - 3.84 V
+   * - ss_cold 2.7 V
+     - 1.469 V
+     - 1.344 V
+     - 1.467 V
+     - 3.51 V
+   * - ff_hot 3.6 V
+     - 1.490 V
+     - 1.363 V
+     - 1.523 V
+     - 3.74 V
+
+The output recovers without a burst of full duty and without overshoot
+beyond 23 mV at any corner. Start-up with the amplifier's offset at either
+extreme was not run.
 
 7. CI time
 ==========
