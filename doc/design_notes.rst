@@ -503,6 +503,131 @@ the same depth of the top, so an A pulse, which holds the valley, is about
 it. The cycle model, which has symmetric turns, gives 5.8 to 6.8 mV over
 3 us windows at tt 3.3 V.
 
+3.5 Whole circuit on the extracted ramp
+---------------------------------------
+
+The converter was run on the drawn ramp through signoff/extra/extracted.toml,
+which gives the ramp its layout key, so signoff simulates Magic's extraction
+in place of the ramp's schematic and wire loads. A short record of 4 us at
+tt 3.3 V (three runs side by side) measured the cost first.
+
+.. list-table:: Cost of a 4 us converter record, tt 3.3 V
+   :header-rows: 1
+
+   * - Ramp netlist, solver
+     - Points
+     - Iterations
+     - CPU time
+   * - schematic, sparse
+     - 30,884
+     - 103,090
+     - 366 s
+   * - schematic, KLU
+     - not printed
+     - not printed
+     - 389 s
+   * - extracted, sparse
+     - 30,213
+     - 99,940
+     - 500 s
+   * - extracted, KLU
+     - 30,268
+     - 100,110
+     - 429 s
+
+The step count does not change, but every point costs more, because the
+extraction holds 116 MOS pieces, 108 rppd segments, 28 cap_cmim pieces and
+1,718 wiring capacitors where the flattened schematic has 89 MOS devices, 13
+resistors and 16 capacitors. Over the
+whole 20 us deck the cost grew by about 40%: each extracted run took 51 to 56
+CPU minutes with seven to nine runs sharing the 8 cores, against about 37 in
+the CI run of the schematic, and the tt 3.3 V run wrote 172,582 points. With
+14 whole-circuit runs in jaspur.toml that would take .ci/run past its
+120-minute limit, so CI keeps the ramp's schematic in the whole circuit and
+`make extracted` runs the converter on the extracted ramp at the seven points.
+Merging the parallel pieces of each device in the extracted netlist is the
+next step to bring the cost back.
+
+.. list-table:: Converter runs on the extracted ramp (make extracted), KLU
+   :header-rows: 1
+
+   * - Point
+     - Error
+     - Ripple
+     - Step
+     - A/B duty difference
+     - Schematic ripple, A/B
+   * - tt 3.3 V
+     - 0.44%
+     - 13.5 mV
+     - 30.8 mV
+     - +0.98%
+     - 10.3 mV, +0.15%
+   * - tt 3.6 V
+     - 0.46%
+     - 14.8 mV
+     - 30.3 mV
+     - +0.91%
+     - 10.8 mV, +0.17%
+   * - ss_cold 3.6 V
+     - 1.13%
+     - 8.6 mV
+     - 20.3 mV
+     - -0.78%
+     - 8.8 mV, -1.32%
+   * - ff_hot 3.6 V
+     - 0.29%
+     - 26.3 mV
+     - 39.6 mV
+     - +3.30%
+     - 23.8 mV, +2.67%
+
+Regulation and the load step hold on the extracted ramp, and the power deck
+at tt reads an efficiency of 82.4% and a controller current of 0.636 mA. The
+drawn ramp moves the A/B duty difference by +0.5 to +0.8% at every point, so
+the ripple grows at tt and ff_hot. A run of the tt 3.6 V deck with the ramp,
+vcen and vc written out puts the valley turn 0.23 ns shorter than the top
+turn (h = 0.2 V), which would favour B, so the shift comes from the ramp's
+centre and its sampling on the drawn cell, not from its turns. Coupling into
+vcen and the samplers' switch charge with the drawn wiring are the first
+suspects.
+
+3.6 Attempts on the ripple row
+------------------------------
+
+The ripple row has been attempted three times. The table gives the ripple
+at 150 mA from converter runs of the whole circuit on the schematic ramp.
+
+.. list-table:: Attempts on ripple
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Ripple
+   * - 1
+     - comp3 first zero at 500 kHz and the deck timeline from the loop's
+       settling
+     - 13.5 mV at tt 3.3 V, 9.0 to 9.4 mV at ss_cold 3.6 V
+   * - 2
+     - comparator output held through each chop edge, and a second delay
+       stage of 55 fF in the ramp's top turn
+     - 6.8 to 10.8 mV at tt and ss_cold, 16.7 and 23.8 mV at ff_hot
+   * - 3
+     - top turn timed by a current-starved stage biased from the DAC current,
+       with a cascoded up diode and a steered trickle
+     - ramp bench only, not taken into the whole circuit (section 4)
+
+The row stays pending with 10.8 mV at tt 3.6 V and 23.8 mV at ff_hot 3.6 V on
+the schematic ramp. At ff_hot the A/B duty difference of 2.5 to 2.7% carries
+the ripple. At tt the difference is only +0.15 to +0.17%, yet the ripple
+exceeds the 6.8 mV that the cycle model gives over 3 us windows by about
+4 mV, mostly as slow wander (the output averaged over 500 ns still moves
+4.6 mV peak to peak at 3.6 V). The model with the ramp bench's per-N
+amplitudes or a B offset of 0.4 nV s moves by less than 0.5 mV, so a second
+cause at tt is not yet in the model. The model bench's own transistor run at
+150 mA, which compares the two over the same cycles, is the next step to
+find it.
+
 4. Ramp cell attempts
 =====================
 
@@ -650,6 +775,48 @@ ripple row needs the two turns within about 0.25 ns at every corner. A turn
 that tracks, either a dump path whose swing is small or a top plateau made by
 the same recharge as the valley, is the next step. The ramp rows hold with the
 second stage: match 0.09 to 0.65% at the five points run.
+
+A third attempt timed the top turn from the DAC current, so that it scales as
+the valley turn does. The second RC stage gave way to a current-starved timer
+(two DAC units on vbn through a 1:1 lv PMOS mirror charging 33 fF from up),
+the up diode gained a cascode copy of Mpc so the up mirror stays 1:1 at 2.7 V,
+and the trickle that keeps Mpd biased in the down half was steered between
+pd and avdd instead of switched, so vbn takes no kick at the turns. Two causes
+showed up in 37 ramp-bench runs. The restore at the top turns about 1% of
+up/down ratio error into 0.3 ns, and the cascode and the steered trickle
+brought the ratio to 0.999 to 1.0035 at every corner. The result also swings
+steeply with whether the ramp overshoots vtop. The valley turn at ss_cold
+hardly changes with avdd while the timer scales as 1/avdd, so ss_cold 2.7 V
+stayed at -0.25 to -0.46 ns whatever the trickle and timer capacitor.
+
+.. list-table:: Valley turn minus top turn with the current-starved top timer, ramp bench, schematic
+   :header-rows: 1
+
+   * - Point
+     - Trickle 30 um, timer 4.7 um
+     - Trickle 26 um, timer 4.5 um
+   * - tt 3.3 V
+     - -0.20 ns
+     - +0.17 ns
+   * - ss_cold 2.7 V
+     - -0.46 ns
+     - -0.33 ns
+   * - ss_cold 3.6 V
+     - -0.02 ns
+     - +0.03 ns
+   * - ff_hot 2.7 V
+     - -0.32 ns
+     - -0.06 ns
+   * - ff_hot 3.6 V
+     - +0.23 ns
+     - +0.64 ns
+
+ramp_match held at every point (0.13 to 0.85%). The attempt was not taken: it
+misses 0.25 ns at two points either way, the trickle returned to avdd raises
+the ramp's avdd current at tt from 156 to about 190 uA and to 208 uA at
+ff_hot 3.6 V, over its 200 uA share, and the vcen error at ss_cold grew to
+-52 to -93 mV. A valley turn that follows avdd at ss_cold as the timer does,
+or a timer whose current does not, is what remains.
 
 The fourth cut meets the ramp rows on the schematic, but its vcen and slope
 errors are each about a hundred times the 0.1% per-cycle duty budget. The
@@ -931,3 +1098,12 @@ configuration took 40 minutes beside the first wave of whole-circuit runs and
 halved their speed while it ran. The converter runs took about 37 CPU
 minutes each, and the power run only starts once a slot frees after the
 converters, so it ends last. The deck limits are 100, 70 and 60 minutes.
+
+The same design on a clean clone of commit b589a5c took 90 minutes of wall
+time and 606 CPU minutes, with the same figures, SIGNOFF OPEN for
+jaspur.toml and SIGNOFF PASS for ramp.toml (33 minutes). That commit listed
+the power bench before the start-up bench, yet the seven converter runs and
+one start-up run filled the first wave again and the power run started after
+the other start-up runs and ended last, about 25 minutes after the
+converters. signoff seems to start runs in the order of their `minutes`
+(100, 70 and 60), so the listing was put back as it was.
