@@ -540,13 +540,14 @@ extraction holds 116 MOS pieces, 108 rppd segments, 28 cap_cmim pieces and
 1,718 wiring capacitors where the flattened schematic has 89 MOS devices, 13
 resistors and 16 capacitors. Over the
 whole 20 us deck the cost grew by about 40%: each extracted run took 51 to 56
-CPU minutes with seven to nine runs sharing the 8 cores, against about 37 in
-the CI run of the schematic, and the tt 3.3 V run wrote 172,582 points. With
+CPU minutes with seven to nine runs sharing the 8 cores and about 45 with
+three, against about 37 in the CI run of the schematic, and the tt 3.3 V run
+wrote 172,582 points. Every run at the seven points reached its end. With
 14 whole-circuit runs in jaspur.toml that would take .ci/run past its
 120-minute limit, so CI keeps the ramp's schematic in the whole circuit and
 `make extracted` runs the converter on the extracted ramp at the seven points.
-Merging the parallel pieces of each device in the extracted netlist is the
-next step to bring the cost back.
+Merging the parallel pieces of each device in the extracted netlist, which
+leaves 91 MOS devices, is the next step to bring the cost back.
 
 .. list-table:: Converter runs on the extracted ramp (make extracted), KLU
    :header-rows: 1
@@ -563,18 +564,36 @@ next step to bring the cost back.
      - 30.8 mV
      - +0.98%
      - 10.3 mV, +0.15%
+   * - tt 2.7 V
+     - 0.37%
+     - 10.6 mV
+     - 32.0 mV
+     - +1.04%
+     - 8.4 mV, +0.07%
    * - tt 3.6 V
      - 0.46%
      - 14.8 mV
      - 30.3 mV
      - +0.91%
      - 10.8 mV, +0.17%
+   * - ss_cold 2.7 V
+     - 0.80%
+     - 6.6 mV
+     - 22.6 mV
+     - -0.40%
+     - 6.8 mV, -1.10%
    * - ss_cold 3.6 V
      - 1.13%
      - 8.6 mV
      - 20.3 mV
      - -0.78%
      - 8.8 mV, -1.32%
+   * - ff_hot 2.7 V
+     - 0.21%
+     - 18.3 mV
+     - 40.9 mV
+     - +3.00%
+     - 16.7 mV, +2.46%
    * - ff_hot 3.6 V
      - 0.29%
      - 26.3 mV
@@ -584,7 +603,7 @@ next step to bring the cost back.
 
 Regulation and the load step hold on the extracted ramp, and the power deck
 at tt reads an efficiency of 82.4% and a controller current of 0.636 mA. The
-drawn ramp moves the A/B duty difference by +0.5 to +0.8% at every point, so
+drawn ramp moves the A/B duty difference by +0.5 to +1.0% at every point, so
 the ripple grows at tt and ff_hot. A run of the tt 3.6 V deck with the ramp,
 vcen and vc written out puts the valley turn 0.23 ns shorter than the top
 turn (h = 0.2 V), which would favour B, so the shift comes from the ramp's

@@ -76,8 +76,8 @@ Every whole-circuit run reaches its end at every corner. The ripple row is misse
 where A cycles carry 2.5 to 2.7 % more duty than B cycles, mostly because the ramp's valley turn outlasts its
 top turn by up to 1 ns there. At tt the A/B difference is small and the ripple still exceeds the cycle model's
 by about 4 mV, a cause that the model does not yet hold. On the extracted ramp (`make extracted`, outside CI
-because each run costs about 40 % more) the A/B difference grows by 0.5 to 0.8 % at every point and the ripple
-reads 13.5 and 14.8 mV at tt 3.3 and 3.6 V and 26.3 mV at ff_hot 3.6 V. The design notes record the attempts. The stretch rows are printed by
+because each run costs about 40 % more) the A/B difference grows by 0.5 to 1.0 % at every point and the ripple
+reads 10.6 to 14.8 mV at tt, 6.6 and 8.6 mV at ss_cold and 18.3 and 26.3 mV at ff_hot. The design notes record the attempts. The stretch rows are printed by
 the model bench and gate nothing: the noise-floor rise from 1 to 10 kHz reads 1.4 to 2.0 dB against 3 dB, and the
 spur suppression stays below its 25 dB stretch. The figure below shows the converter bench at tt and 3.3 V from
 the same run: the soft start from 2.2 µs, the chop from about 6.3 µs and the step to 150 mA at 12 µs.
