@@ -101,7 +101,7 @@ crossed: all
 
 restart: all
 	@mkdir -p build
-	signoff sim signoff/extra/restart.toml restart --corner tt,ss_cold,ff_hot \
+	signoff sim signoff/extra/extracted.toml restart --corner tt,ss_cold,ff_hot \
 	    -j 3 --out build/restart 2>&1 | tee build/restart.log
 
 # ----------------------------------------------------------------------------

@@ -538,8 +538,7 @@ tt 3.3 V (three runs side by side) measured the cost first.
 The step count does not change, but every point costs more, because the
 extraction holds 116 MOS pieces, 108 rppd segments, 28 cap_cmim pieces and
 1,718 wiring capacitors where the flattened schematic has 89 MOS devices, 13
-resistors and 16 capacitors. Over the
-whole 20 us deck the cost grew by about 40%: each extracted run took 51 to 56
+resistors and 16 capacitors. Over the whole 20 us deck the cost grew by about 40%: each extracted run took 51 to 56
 CPU minutes with seven to nine runs sharing the 8 cores and about 45 with
 three, against about 37 in the CI run of the schematic, and the tt 3.3 V run
 wrote 172,582 points. Every run at the seven points reached its end. With
@@ -606,10 +605,10 @@ at tt reads an efficiency of 82.4% and a controller current of 0.636 mA. The
 drawn ramp moves the A/B duty difference by +0.5 to +1.0% at every point, so
 the ripple grows at tt and ff_hot. A run of the tt 3.6 V deck with the ramp,
 vcen and vc written out puts the valley turn 0.23 ns shorter than the top
-turn (h = 0.2 V), which would favour B, so the shift comes from the ramp's
-centre and its sampling on the drawn cell, not from its turns. Coupling into
-vcen and the samplers' switch charge with the drawn wiring are the first
-suspects.
+turn (h = 0.2 V), which would favour B, so the turns do not explain the
+shift. The ramp's centre and its sampling on the drawn cell (coupling into
+vcen and the samplers' switch charge with the drawn wiring) are the first
+suspects, not yet measured apart.
 
 3.6 Attempts on the ripple row
 ------------------------------
@@ -1058,7 +1057,7 @@ listed: the level shifter's 1.02 ns at ss hot (1 ns), the driver's d of
 wcs passives (30 ps), and the ramp reference's 1.015 us at ss hot (1 us).
 
 The restart of en into a charged output (`make restart`, configuration
-signoff/extra/restart.toml) runs the whole circuit at 20 mA with the
+signoff/extra/extracted.toml) runs the whole circuit at 20 mA with the
 extracted ramp. en falls at 10 us, once the output has settled after the soft
 start, and rises at 11 us, and run follows 32 cycles later, so both switches
 stay off for about 3 us. The reference holds 0.75 V throughout, so the loop

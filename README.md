@@ -77,8 +77,8 @@ where A cycles carry 2.5 to 2.7 % more duty than B cycles, mostly because the ra
 top turn by up to 1 ns there. At tt the A/B difference is small and the ripple still exceeds the cycle model's
 by about 4 mV, a cause that the model does not yet hold. On the extracted ramp (`make extracted`, outside CI
 because each run costs about 40 % more) the A/B difference grows by 0.5 to 1.0 % at every point and the ripple
-reads 10.6 to 14.8 mV at tt, 6.6 and 8.6 mV at ss_cold and 18.3 and 26.3 mV at ff_hot. The design notes record the attempts. The stretch rows are printed by
-the model bench and gate nothing: the noise-floor rise from 1 to 10 kHz reads 1.4 to 2.0 dB against 3 dB, and the
+reads 10.6 to 14.8 mV at tt, 6.6 and 8.6 mV at ss_cold and 18.3 and 26.3 mV at ff_hot. The design notes record
+the attempts. The stretch rows are printed by the model bench and gate nothing: the noise-floor rise from 1 to 10 kHz reads 1.4 to 2.0 dB against 3 dB, and the
 spur suppression stays below its 25 dB stretch. The figure below shows the converter bench at tt and 3.3 V from
 the same run: the soft start from 2.2 µs, the chop from about 6.3 µs and the step to 150 mA at 12 µs.
 
@@ -111,7 +111,7 @@ Longer runs are make targets outside CI, each writing its log under build/:
 |---|---|
 | `make crossed` | the shortest bench of each block at the crossed corners (ss hot, ff cold at 2.7 V, ss with bcs passives, ff with wcs passives), configuration signoff/extra/crossed.toml |
 | `make layout` | draws the ramp core into build/layout/ramp.gds (also part of `make all`); `make ramp-picture` remakes doc/ramp_layout.png |
-| `make restart` | the whole converter on the extracted ramp with en dropped and raised again into a charged output, at tt, ss_cold and ff_hot, configuration signoff/extra/restart.toml |
+| `make restart` | the whole converter on the extracted ramp with en dropped and raised again into a charged output, at tt, ss_cold and ff_hot, configuration signoff/extra/extracted.toml |
 | `make extracted` | the converter bench on the extracted ramp at the seven locked points, configuration signoff/extra/extracted.toml (about 55 CPU minutes a run) |
 
 `bash .ci/run` is what continuous integration runs: it installs the packages, builds everything, runs `make test`
