@@ -646,6 +646,33 @@ cause at tt is not yet in the model. The model bench's own transistor run at
 150 mA, which compares the two over the same cycles, is the next step to
 find it.
 
+3.7 A and B pulses for the same vc
+----------------------------------
+
+benches/balance.sp runs the ramp and pwmcomp as the analog top wires them,
+driven by the co-simulated sequencer through its kit buffers and the chop
+and run level shifters, with vc held at three levels through 1 kOhm and pwm
+loaded by the driver's input gates. benches/balance_post.py times only the
+ramp-made pwm edges of each cycle, so chop-made edges drop out, and gives
+A - B per vc level and N as a share of the period.
+
+The first schematic run at tt 3.3 V (`signoff sim signoff/jaspur.toml
+balance --corner tt`, three levels of 2.2 us from the chop start at 6.3 us,
+13 us in all) cost 330 CPU s (25 CPU s per us, 69,835 points). It read A - B
+of +1.51 % averaged over N at the worst level and +1.89 % for one N, against
+0.05 % and 0.1 %, with A duties of 20.8, 35.7 and 51.4 % at the three
+levels. A single B pulse varies by about 1 % of the period from cycle to
+cycle, and A pulses by about 0.3 %. Per N, at the 51 % level, A - B was
++1.89 % (N = 15), +1.78 % (16), +1.36 % (17) and +1.00 % (18), each from
+two to seven cycles a side. The ramp amplitude was 942, 941, 940 and 938 mV, top 1.809 V.
+
+A second run with 3 us levels (15.4 us, 408 CPU s) left only one B cycle of
+N = 16 at the middle level, because the sequencer's fixed sequence is the
+same at every corner, so the post script stops there. The windows must be
+placed from the sequence itself before the deck can be a CI bench, and the
+model bench does not yet take its figures. The model's B pulses can already
+be shortened per N (Modulator ab_width).
+
 4. Ramp cell attempts
 =====================
 

@@ -70,6 +70,8 @@ class Modulator:
     vs_error_ab: float = 0.0      # residual volt-seconds at sw per A-to-B transition, V s
     vs_error_ba: float = 0.0      # the same per B-to-A transition
     b_offset: float = 0.0         # volt-seconds of a B cycle over an A cycle at one duty, V s
+    ab_width: dict = field(default_factory=lambda: {15: 0.0, 16: 0.0, 17: 0.0, 18: 0.0})
+                                  # A pulse minus B pulse at pwm for the same vc, per N, s
 
 
 # ----------------------------------------------------------------------------
@@ -322,6 +324,9 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         first = crossing(lambda threshold: _clip((top - threshold) / down, 0.0, half))
 
         jitter = modulator.duty_error * period * generator.standard_normal() / 2
+        if b_cycle:
+            # ramp and comparator: a B pulse shorter than A by ab_width, both edges
+            first -= modulator.ab_width[n] / 2
         first = _clip(first - jitter, 0.0, half)
         on = mode == "high"
         if first == 0.0 and b_cycle == previous_b:
@@ -342,6 +347,7 @@ def simulate(plant, network, modulator, periods, chops, probe=None, seed=1):
         second = crossing(lambda threshold: half + _clip((threshold - valley) / up, 0.0, half))
         if b_cycle:
             second -= modulator.b_offset / plant.vin
+            second += modulator.ab_width[n] / 2
         second = _clip(second + jitter, half, period)
         if half < second < period:
             if b_cycle:

@@ -32,7 +32,8 @@ def limits(path):
 
 
 def main(pending_path, source, runs):
-    pending = {tuple(line.split()[0].split(":")[0::2]) for line in Path(pending_path).read_text().splitlines()
+    pending = {tuple(line.split()[0].split(":")[0::2]): line.split(None, 1)[1]
+               for line in Path(pending_path).read_text().splitlines()
                if line.strip() and ":spec:" in line.split()[0]}
 
     lines = [HEADER.format(source=source)]
@@ -46,7 +47,9 @@ def main(pending_path, source, runs):
                   "| Row | Limit | Figures | Source | State |", "|---|---|---|---|---|"]
         for row, (about, bound, unit, stretch, kind) in limits(limits_path).items():
             found = values.get(row, [])
-            figures = ", ".join(f"{r['value']} at {r['where']}" for r in found) or "not measured"
+            figures = ", ".join(f"{r['value']} at {r['where']}" for r in found)
+            if not figures:
+                figures = pending.get((name, row), "not measured")
             netlist = kind or ", ".join(sorted({r["netlist"] for r in found})) or "none"
             if stretch:
                 state = "stretch"

@@ -163,3 +163,18 @@ def test_b_offset_moves_the_tail_pulse_of_b_cycles(sign):
     assert np.allclose(base.edges[base.edges < turn], moved.edges[moved.edges < turn],
                        rtol=0, atol=1e-14)
     assert tail_start(base) - tail_start(moved) == pytest.approx(offset / 3.3, abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ab_width_shortens_b_pulses_of_its_period_only(sign):
+    width = sign * 0.6e-9
+    periods, chops, base = chopped_run(cycles=300)
+    first_b = int(np.nonzero(chops)[0][0])
+    n = int(periods[first_b])
+    _, _, moved = chopped_run(cycles=300, ab_width={m: width if m == n else 0.0 for m in (15, 16, 17, 18)})
+
+    # A cycles before it keep their duty, the B cycle loses width over its
+    # period; vc answers the earlier fall within the cycle by about a tenth
+    assert np.array_equal(base.duties[:first_b], moved.duties[:first_b])
+    lost = base.duties[first_b] - moved.duties[first_b]
+    assert lost == pytest.approx(width / (n * converter.TCLK), rel=0.15)

@@ -4,11 +4,11 @@
 
 .include spice/jaspur_analog.spice
 .include spice/ramp.spice
-.include spice/sequencer_io.spice
+.include benches/common/sequencer_harness.spice
 
-* The deck that includes this sets the parameters rst_n_at, en_at, en_off,
-* en_on, hop1, hop0 and chop_on, and drives vref and the load. Every deck
-* starts from rest.
+* The deck that includes this sets the sequencer's parameters (see
+* sequencer_harness.spice), and drives vref and the load. Every deck starts
+* from rest.
 
 * ----------------------------------------------------------------------------
 * Battery and logic supply
@@ -29,39 +29,6 @@ vi_vdig dig     vdig    0
 * ----------------------------------------------------------------------------
 
 ibias avdd ibias 10u
-
-* ----------------------------------------------------------------------------
-* Sequencer, co-simulated with its 256 MHz clock
-* ----------------------------------------------------------------------------
-
-vrst   rst_a   0 pwl(0 0 {rst_n_at} 0 {rst_n_at + 0.2n} {vdig})
-ven    en_a    0 pwl(0 0 {en_at} 0 {en_at + 0.2n} {vdig}
-+                    {en_off} {vdig} {en_off + 0.2n} 0 {en_on} 0 {en_on + 0.2n} {vdig})
-vhop1  hop1_a  0 {hop1 * vdig}
-vhop0  hop0_a  0 {hop0 * vdig}
-vchop  chop_a  0 {chop_on * vdig}
-
-a_in  [rst_a en_a hop1_a hop0_a chop_a] [d_rst d_en d_hop1 d_hop0 d_chopen] in_bridge
-.model in_bridge adc_bridge in_low=0.4 in_high=0.8 rise_delay=1p fall_delay=1p
-
-a_seq [d_rst d_en d_hop1 d_hop0 d_chopen]
-+     [q_unit14 q_unit13 q_unit12 q_unit11 q_unit10 q_unit9 q_unit8 q_unit7 q_unit6 q_unit5 q_unit4 q_unit3 q_unit2 q_unit1 q_unit0
-+      q_lsb3 q_lsb2 q_lsb1 q_lsb0 q_up q_chop q_notch q_run] sequencer_model
-.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
-
-* Flip-flop outputs, 80 ps edges, into the kit output buffers
-a_out [q_unit14 q_unit13 q_unit12 q_unit11 q_unit10 q_unit9 q_unit8 q_unit7 q_unit6 q_unit5 q_unit4 q_unit3 q_unit2 q_unit1 q_unit0
-+      q_lsb3 q_lsb2 q_lsb1 q_lsb0 q_up q_chop q_notch q_run]
-+     [f_unit14 f_unit13 f_unit12 f_unit11 f_unit10 f_unit9 f_unit8 f_unit7 f_unit6 f_unit5 f_unit4 f_unit3 f_unit2 f_unit1 f_unit0
-+      f_lsb3 f_lsb2 f_lsb1 f_lsb0 f_up f_chop f_notch f_run] out_bridge
-.model out_bridge dac_bridge out_low=0 out_high={vdig} t_rise=80p t_fall=80p
-
-xio vdig 0
-+   f_unit14 f_unit13 f_unit12 f_unit11 f_unit10 f_unit9 f_unit8 f_unit7 f_unit6 f_unit5 f_unit4 f_unit3 f_unit2 f_unit1 f_unit0
-+   f_lsb3 f_lsb2 f_lsb1 f_lsb0 f_up f_chop f_notch f_run
-+   unit14 unit13 unit12 unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1 unit0
-+   lsb3 lsb2 lsb1 lsb0 up chop notch run
-+   sequencer_io
 
 * ----------------------------------------------------------------------------
 * Converter

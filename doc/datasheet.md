@@ -21,7 +21,7 @@ Configuration jaspur:
 | Efficiency at 100 mA and VIN 3.3 V, gate drive included (transistors) | ≥ 75 % | 82.817085131 at tt vdd=3.3 | schematic | met |
 | Controller supply current, gate drive excluded (transistors) | ≤ 1.2 mA | 0.632949527 at tt vdd=3.3 | schematic | met |
 | Largest spur 0 to 100 MHz below the single-frequency fundamental, 30 kHz RBW, 2 ms (model) | ≥ 20 dB | 20.99 at tt vdd=2.7, 21.67 at tt vdd=3.6, 21.25 at ss_cold vdd=2.7, 21.33 at ss_cold vdd=3.6, 20.89 at ff_hot vdd=2.7, 20.97 at ff_hot vdd=3.6 | model | met |
-| Model against transistors on ripple at 150 mA | ≤ 15 % | not measured | model | pending |
+| Model against transistors on ripple at 150 mA | ≤ 15 % | missed: the model as built holds no A - B difference and reads far less ripple than the transistors at tt and ff_hot; the model bench has no transistor run at 150 mA yet, so it prints no ripple_err_pct | model | pending |
 | Spur suppression stretch goal (model) | ≥ 25 dB | 20.99 at tt vdd=2.7, 21.67 at tt vdd=3.6, 21.25 at ss_cold vdd=2.7, 21.33 at ss_cold vdd=3.6, 20.89 at ff_hot vdd=2.7, 20.97 at ff_hot vdd=3.6 | model | stretch |
 | Noise-floor rise from 1 to 10 kHz against single-frequency operation (model) | ≤ 3 dB | 1.54 at tt vdd=2.7, 1.88 at tt vdd=3.6, 1.65 at ss_cold vdd=2.7, 1.95 at ss_cold vdd=3.6, 1.44 at ff_hot vdd=2.7, 1.87 at ff_hot vdd=3.6 | model | stretch |
 | Self-checking bench failures, elimination-condition breaks included | ≤ 0  | 0.0 at tt | configured | met |
