@@ -14,14 +14,18 @@ Jaspur balance: A and B pulse widths at pwm for the same vc, ramp and comparator
 .param hop0     = 0
 .param chop_on  = 1
 
-* The chop starts 96 cycles after en (about 6.3 us). vc then steps through
-* three levels, 0.12 below, at and 0.12 above the duty 1.5 V/vdd on a ramp
-* of the typical corner (top 0.55 vdd, amplitude 0.285 vdd), 3 us each.
-.param t_level2 = 9.4u
-.param t_level3 = 12.4u
-.param t_stop   = 15.4u
+* The chop starts 96 cycles after en (about 6.3 us), and the ramp's centre
+* settles about 2 us later, so cycles are judged from t_judge. vc then steps
+* through three levels about the ramp's own centre, at the duty 1.5 V/vdd and
+* 0.12 below and above it on the nominal amplitude 0.285 vdd. The sequence of
+* N and chop is the same at every corner, and the level times are placed from
+* it: the middle level holds at least two A and two B cycles of every N, and
+* the others at least four of each side, with 100 ns to spare.
+.param t_judge  = 8.4u
+.param t_level2 = 9.6u
+.param t_level3 = 12.3u
+.param t_stop   = 13.6u
 .param duty     = {1.5/vdd}
-.param vtop     = {0.55*vdd}
 .param vpp      = {0.285*vdd}
 
 * ----------------------------------------------------------------------------
@@ -40,10 +44,18 @@ ibias   avdd    ibias   10u
 * vc through the error amplifier's output resistance
 * ----------------------------------------------------------------------------
 
-vvc vc_src 0 pwl(0 {vtop - (1 - duty + 0.12)*vpp}
-+                {t_level2} {vtop - (1 - duty + 0.12)*vpp} {t_level2 + 20n} {vtop - (1 - duty)*vpp}
-+                {t_level3} {vtop - (1 - duty)*vpp}        {t_level3 + 20n} {vtop - (1 - duty - 0.12)*vpp})
+* The ramp sits up to 0.3 V apart across the corners, so vc is offset from a
+* follower of vcen, which reads the node and loads it with nothing. A fixed
+* vc would put one level outside the ramp at ss_cold 3.6 V.
+evc vc_centre 0 vcen 0 1
+vvc vc_src vc_centre pwl(0 {(duty - 0.62)*vpp}
++                {t_level2} {(duty - 0.62)*vpp} {t_level2 + 20n} {(duty - 0.5)*vpp}
++                {t_level3} {(duty - 0.5)*vpp}  {t_level3 + 20n} {(duty - 0.38)*vpp})
 rvc vc_src vc 1k
+
+* Level and judge markers for the post script, not connected to the circuit
+vlevel level 0 pwl(0 0 {t_level2} 0 {t_level2 + 20n} 1 {t_level3} 1 {t_level3 + 20n} 2)
+vjudge judge 0 pwl(0 0 {t_judge} 0 {t_judge + 1n} 1)
 
 * ----------------------------------------------------------------------------
 * Bias, level shifters, ramp and comparator as the analog top wires them
@@ -78,10 +90,11 @@ xw_pwm   pwm     0 cparasitic c=30f
 .csparam t_stop_cs = {t_stop}
 
 .control
-save v(up) v(chop) v(pwm) v(ramp) v(vc_src)
+save v(up) v(chop) v(pwm) v(ramp) v(level) v(judge)
 * PSP103 is evaluated at the last iterate after a rejected step, so a step
 * longer than 0.25 ns that lands on a regenerative edge can end in a NaN.
 tran 1n $&t_stop_cs 0 0.25n uic
-wrdata balance_wave.txt v(up) v(chop) v(pwm) v(ramp) v(vc_src)
+rusage trantime tranpoints
+wrdata balance_wave.txt v(up) v(chop) v(pwm) v(ramp) v(level) v(judge)
 .endc
 .end

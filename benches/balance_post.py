@@ -13,11 +13,11 @@ import numpy as np
 
 from converter_post import CLOCK_PERIOD, PERIODS, crossings, read_wrdata
 
-COLUMNS = ("up", "chop", "pwm", "ramp", "vc")
+COLUMNS = ("up", "chop", "pwm", "ramp", "level", "judge")
 MINIMUM_CYCLES = 2
 
 
-def cycles(time, up, chop, pwm, ramp, vc, logic_high, analog_high):
+def cycles(time, up, chop, pwm, ramp, level_mark, logic_high, analog_high, judge=None):
     """One entry per judged cycle: period N, position, vc level, pulse width
     as a share of the period, and the ramp's top and valley.
 
@@ -25,8 +25,9 @@ def cycles(time, up, chop, pwm, ramp, vc, logic_high, analog_high):
     chop-made edges at a change of position drop out: an A pulse runs from
     the last rise in the cycle to the fall after it, and a B cycle's pulse is
     the period less the gap from its first fall to its last rise. A cycle is
-    judged once the chop has made its first B cycle, when its vc level equals
-    that of the cycle before it."""
+    judged once the chop has made its first B cycle and the deck's judge
+    marker (when given) is high at its start, when the deck's vc level mark
+    is the same at its start, its end and the start of the cycle before."""
     starts = crossings(time, up, logic_high / 2, rising=False)
     rises = crossings(time, pwm, analog_high / 2, rising=True)
     falls = crossings(time, pwm, analog_high / 2, rising=False)
@@ -42,9 +43,11 @@ def cycles(time, up, chop, pwm, ramp, vc, logic_high, analog_high):
             raise ValueError(f"cycle at {begin:.4g} s lasts {n} clock periods")
         side = "b" if np.interp(0.5 * (begin + end), time, chop) > logic_high / 2 else "a"
         chop_seen = chop_seen or side == "b"
-        level = np.interp(begin, time, vc)
-        steady = k > 0 and np.interp(starts[k - 1], time, vc) == level == np.interp(end, time, vc)
-        if not (chop_seen and steady):
+        level = np.interp(begin, time, level_mark)
+        steady = (k > 0 and np.interp(starts[k - 1], time, level_mark) == level
+                  == np.interp(end, time, level_mark))
+        settled = judge is None or np.interp(begin, time, judge) > 0.5
+        if not (chop_seen and steady and settled):
             continue
 
         inside_rises = rises[(rises >= begin) & (rises < end)]
@@ -67,42 +70,48 @@ def cycles(time, up, chop, pwm, ramp, vc, logic_high, analog_high):
     return judged
 
 
-def figures(judged, duty_pct):
-    """A - B per vc level and N, the worst of them, and the amplitude per N.
+def widths(judged, side, level, n=None):
+    return [entry["width_pct"] for entry in judged
+            if entry["side"] == side and entry["level"] == level and n in (None, entry["n"])]
 
-    ab_pct is the worst over the levels of the mean over N of A - B, and
-    ab_n_pct the worst single N at any level, both as magnitudes. The signed
-    A - B of each N is given at the level whose A duty is nearest duty_pct,
-    the converter's own."""
+
+def mean_of(values, what):
+    if len(values) < MINIMUM_CYCLES:
+        raise ValueError(f"{len(values)} {what}, fewer than {MINIMUM_CYCLES}")
+    return np.mean(values)
+
+
+def figures(judged):
+    """A - B per vc level, per N at the middle level, and the amplitude per N.
+
+    ab_pct is the worst over the vc levels of the mean A width less the mean
+    B width, and ab_n_pct the worst single N at the middle level, which the
+    deck places at the converter's own duty, both as magnitudes, with their
+    signed values."""
     levels = sorted({entry["level"] for entry in judged})
     if not levels:
         raise ValueError("no cycle judged after the chop started")
 
-    difference = {}
+    per_level = {}
     for level in levels:
-        for n in PERIODS:
-            width = {}
-            for side in ("a", "b"):
-                values = [entry["width_pct"] for entry in judged
-                          if entry["level"] == level and entry["n"] == n and entry["side"] == side]
-                if len(values) < MINIMUM_CYCLES:
-                    raise ValueError(f"{len(values)} {side.upper()} cycles of N = {n} at "
-                                     f"vc {level:.4f} V, fewer than {MINIMUM_CYCLES}")
-                width[side] = np.mean(values)
-            difference[level, n] = width["a"] - width["b"]
+        a = mean_of(widths(judged, "a", level), f"A cycles at vc level {level:g}")
+        b = mean_of(widths(judged, "b", level), f"B cycles at vc level {level:g}")
+        per_level[level] = (a, a - b)
+    middle = levels[len(levels) // 2]
 
-    per_level = [np.mean([difference[level, n] for n in PERIODS]) for level in levels]
-    worst_level = max(per_level, key=abs)
+    difference = {}
+    for n in PERIODS:
+        a = mean_of(widths(judged, "a", middle, n), f"A cycles of N = {n} at vc level {middle:g}")
+        b = mean_of(widths(judged, "b", middle, n), f"B cycles of N = {n} at vc level {middle:g}")
+        difference[n] = a - b
+
+    worst_level = max((ab for _, ab in per_level.values()), key=abs)
     worst_n = max(difference.values(), key=abs)
-    a_duty = {level: np.mean([entry["width_pct"] for entry in judged
-                              if entry["level"] == level and entry["side"] == "a"]) for level in levels}
-    nearest = min(levels, key=lambda level: abs(a_duty[level] - duty_pct))
-
     result = {"ab_pct": abs(worst_level), "ab_signed_pct": worst_level,
               "ab_n_pct": abs(worst_n), "ab_n_signed_pct": worst_n, "levels": len(levels),
-              "duty_pct": a_duty[nearest]}
+              "duty_pct": per_level[middle][0]}
     for n in PERIODS:
-        result[f"ab_n{n}_pct"] = difference[nearest, n]
+        result[f"ab_n{n}_pct"] = difference[n]
         tops = [entry["top"] for entry in judged if entry["n"] == n]
         valleys = [entry["valley"] for entry in judged if entry["n"] == n]
         result[f"vpp{n}_mv"] = 1000.0 * (np.mean(tops) - np.mean(valleys))
@@ -111,10 +120,10 @@ def figures(judged, duty_pct):
 
 
 def read(path, logic_high, analog_high):
-    """Figures of a balance run, A - B per N at the duty of 1.5 V out."""
-    time, (up, chop, pwm, ramp, vc) = read_wrdata(path, len(COLUMNS))
-    judged = cycles(time, up, chop, pwm, ramp, vc, logic_high, analog_high)
-    return figures(judged, 100.0 * 1.5 / analog_high)
+    """Figures of a balance run."""
+    time, (up, chop, pwm, ramp, level_mark, judge) = read_wrdata(path, len(COLUMNS))
+    judged = cycles(time, up, chop, pwm, ramp, level_mark, logic_high, analog_high, judge)
+    return figures(judged)
 
 
 def main():

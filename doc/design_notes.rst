@@ -651,27 +651,87 @@ find it.
 
 benches/balance.sp runs the ramp and pwmcomp as the analog top wires them,
 driven by the co-simulated sequencer through its kit buffers and the chop
-and run level shifters, with vc held at three levels through 1 kOhm and pwm
-loaded by the driver's input gates. benches/balance_post.py times only the
-ramp-made pwm edges of each cycle, so chop-made edges drop out, and gives
-A - B per vc level and N as a share of the period.
+and run level shifters, with pwm loaded by the driver's input gates.
+benches/balance_post.py times only the ramp-made pwm edges of each cycle, so
+chop-made edges drop out, and gives A - B as a share of the period for each
+vc level, and for each N at the middle level. The model bench runs the deck
+at its corner and VIN, prints its figures (rows ab_balance and ab_balance_n)
+and gives the cycle model the amplitude of each N, the ramp top and the
+A - B of each N at the middle level.
 
-The first schematic run at tt 3.3 V (`signoff sim signoff/jaspur.toml
-balance --corner tt`, three levels of 2.2 us from the chop start at 6.3 us,
-13 us in all) cost 330 CPU s (25 CPU s per us, 69,835 points). It read A - B
-of +1.51 % averaged over N at the worst level and +1.89 % for one N, against
-0.05 % and 0.1 %, with A duties of 20.8, 35.7 and 51.4 % at the three
-levels. A single B pulse varies by about 1 % of the period from cycle to
-cycle, and A pulses by about 0.3 %. Per N, at the 51 % level, A - B was
-+1.89 % (N = 15), +1.78 % (16), +1.36 % (17) and +1.00 % (18), each from
-two to seven cycles a side. The ramp amplitude was 942, 941, 940 and 938 mV, top 1.809 V.
+The first schematic run at tt 3.3 V (three vc levels of 2.2 us from the chop
+start at 6.3 us, 13 us in all) cost 330 CPU s (25 CPU s per us, 69,835
+points) and read A - B of +1.51 % averaged over N and +1.89 % for one N. A
+single B pulse varies by about 1 % of the period from cycle to cycle, and
+A pulses by about 0.3 %. A second run with 3 us levels (15.4 us, 408 CPU s)
+left only one B cycle of N = 16 at the middle level, because the sequence of
+N and chop is the same at every corner. The level times are now placed from
+that sequence (model/sequence.py reproduces it).
 
-A second run with 3 us levels (15.4 us, 408 CPU s) left only one B cycle of
-N = 16 at the middle level, because the sequencer's fixed sequence is the
-same at every corner, so the post script stops there. The windows must be
-placed from the sequence itself before the deck can be a CI bench, and the
-model bench does not yet take its figures. The model's B pulses can already
-be shortened per N (Modulator ab_width).
+The first runs inside the model bench (tt, 2.7 and 3.6 V) judged cycles from
+the chop start and read only +0.06 to +0.46 % at the first level against
++0.9 to +2.2 % at the later two. The ramp's centre, (top + valley)/2, was
+still rising from 1.466 to 1.485 V until about 8.3 us, so the first level
+was read before settling. Cycles are now judged from 8.4 us. The next runs
+at ss_cold and ff_hot held vc at fixed levels, and at ss_cold 3.6 V the
+lowest level (1.22 V) lay below the ramp's valley (1.23 V, top 2.11 V
+against 1.99 V at tt), so that level had no pulses and the run failed for
+want of cycles. vc is now offset from a bench follower of vcen, so each
+level sits at the same duty at every corner, and the middle level reads
+40 to 57 % A duty against 1.5 V/VIN.
+
+The table gives the runs of the present deck (`signoff sim
+signoff/jaspur.toml model`, schematic). Each balance run simulates 13.6 us
+with about 82,000 time points and cost 518 to 552 CPU s on a machine shared
+with other runs, about 11 CPU minutes for the whole model bench at one point.
+
+.. list-table:: Balance deck and model bench, schematic
+   :header-rows: 1
+
+   * - Point
+     - A - B, worst level
+     - A - B per N at the middle level (15, 16, 17, 18)
+     - Amplitude, mV
+     - spur_db
+   * - tt 2.7 V
+     - +1.40 %
+     - +1.41, +1.74, +0.97, +1.18 %
+     - 778 to 775
+     - 9.62
+   * - tt 3.6 V
+     - +1.78 %
+     - +1.41, +1.79, +0.99, +1.32 %
+     - 1,024 to 1,019
+     - 9.49
+   * - ss_cold 2.7 V
+     - -2.11 %
+     - -1.16, -0.52, -0.80, -0.36 %
+     - 655 to 656
+     - 15.26
+   * - ss_cold 3.6 V
+     - -2.13 %
+     - -1.32, -0.61, -0.78, -0.15 %
+     - 875 to 880
+     - 16.96
+   * - ff_hot 2.7 V
+     - +4.15 %
+     - +4.41, +4.87, +3.64, +3.85 %
+     - 905 to 900
+     - -1.50
+   * - ff_hot 3.6 V
+     - +4.58 %
+     - +4.47, +4.91, +3.63, +3.90 %
+     - 1,194 to 1,187
+     - -1.36
+
+The signs and sizes follow the converter bench's closed-loop A/B differences
+(A longer at tt and ff_hot, shorter at ss_cold, about half of these open
+loop), and the model with them misses spur_suppression at every point. The
+chop bench's B offset already holds the comparator's own A/B difference with
+an ideal ramp, and the balance deck holds it again, so the model counts that
+share twice. It is small against these figures. The clock duty extremes of
+49.8 and 50.2 % are not applied, because up comes from the co-simulated
+sequencer on ideal clock edges.
 
 4. Ramp cell attempts
 =====================

@@ -258,3 +258,10 @@ the run that covers it here.
      - New samplers with balanced charge injection.
      - ramp bench vcen_err_mv at every corner; converter bench
        ab_duty_diff_pct.
+   * - DR19
+     - The model bench took a nominal ramp, so spur_suppression read met while
+       A and B pulses differ by 1 to 5 % of the period for the same vc.
+     - high
+     - A differential ramp with half-wave symmetry.
+     - balance deck in the model bench, rows ab_balance, ab_balance_n and
+       spur_suppression.

@@ -1,10 +1,10 @@
 # ============================================================================
 # bench.py              Model bench: block runs at the corner, then spectra
 # ============================================================================
-"""Runs the kit elements of comp3, the power switches and the chop bench at
-the signoff corner, builds the cycle model from them and prints the spur and
-noise-floor figures of a 2 ms record in single-frequency and four-frequency
-modes."""
+"""Runs the kit elements of comp3, the power switches, the chop bench and
+the balance deck at the signoff corner, builds the cycle model from them and
+prints the spur and noise-floor figures of a 2 ms record in single-frequency
+and four-frequency modes."""
 
 import os
 import re
@@ -17,14 +17,14 @@ import numpy as np
 from model import converter, figures, spectrum
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import balance_post  # noqa: E402
 import chop_post  # noqa: E402
 
 AMPLIFIER_NOISE = 60e-9        # V/sqrt(Hz) at the reference, estimate
 COMPARATOR_DELAY = 3e-9        # crossing to the low side turning off, estimate
 NOISE_BAND = (1e3, 10e3)
 NOISE_RBW = 1.5e3
-CODES = {15: 163, 16: 153, 17: 144, 18: 136}
-K = 2448
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def environment(name):
@@ -168,18 +168,70 @@ print v_diode
     return printed(log, "r_high"), printed(log, "r_low"), printed(log, "v_diode")
 
 
+def standard_cells():
+    return Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def inlined(path, root=ROOT):
+    """A project deck without its title line and .end, with the project's own
+    .include files written in place and $ROOT resolved, so that it runs in
+    the bench folder beside the signoff netlist."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = Path(words[1].replace("$ROOT", str(root)))
+            target = target if target.is_absolute() else root / target
+            if not target.is_file():
+                raise SystemExit(f"model bench: {words[1]} in {path} is not in the project")
+            lines.append(inlined(target, root))
+        elif line.strip().lower() != ".end":
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
 def measure_chop(folder):
     """The chop bench at the corner: dead times and the volt-second error per
     A/B transition of the comparator, driver and switches."""
-    root = Path(__file__).resolve().parent.parent
-    deck = (root / "benches" / "chop.sp").read_text().split("\n", 1)[1]
-    deck = deck.replace("$ROOT", str(root)).replace("\n.end\n", "\n")
-    cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    run_ngspice(folder, "chop", deck, extra=f".include {cells}\n")
+    deck = inlined(ROOT / "benches" / "chop.sp").split("\n", 1)[1]
+    run_ngspice(folder, "chop", deck, extra=f".include {standard_cells()}\n")
     try:
         return chop_post.figures(str(Path(folder) / "chop_wave.txt"))
     except ValueError as error:
         raise SystemExit(f"model bench: {error}")
+
+
+def measure_balance(folder, vdd, vdig):
+    """The balance deck at the corner: ramp amplitude of each N and the A - B
+    pulse width at pwm for the same vc, from the ramp and comparator driven
+    by the sequencer."""
+    deck = inlined(ROOT / "benches" / "balance.sp").split("\n", 1)[1]
+    run_ngspice(folder, "balance", deck, extra=f".include {standard_cells()}\n")
+    try:
+        return balance_post.read(str(Path(folder) / "balance_wave.txt"), vdig, vdd)
+    except ValueError as error:
+        raise SystemExit(f"model bench: {error}")
+
+
+def modulator_from(balance, chop):
+    """Cycle-model modulator with the ramp and A - B of the balance deck and
+    the driver timing of the chop bench."""
+    # Chop-made edges take the chop bench's lead over crossing-made ones.
+    chop_delay = COMPARATOR_DELAY - (chop["cross_delay_ns"] - chop["chop_delay_ns"]) * 1e-9
+    # The long blocks of the chop bench split into an error per transition
+    # and an offset of every B cycle, each applied where it arises.
+    vs_error = chop["vs_transition_nvs"] * 1e-9
+    periods = balance_post.PERIODS
+    return converter.Modulator(vpp={n: balance[f"vpp{n}_mv"] / 1000 for n in periods},
+                               top=balance["top_v"], vref_noise=AMPLIFIER_NOISE,
+                               delay_rise=COMPARATOR_DELAY, delay_fall=COMPARATOR_DELAY,
+                               chop_delay=chop_delay,
+                               d=chop["d_ns"] * 1e-9, td=chop["td_ns"] * 1e-9,
+                               notch_a=chop_post.NOTCH_A * converter.TCLK,
+                               vs_error_ab=vs_error, vs_error_ba=vs_error,
+                               b_offset=chop["vs_b_offset_nvs"] * 1e-9,
+                               ab_width={n: balance[f"ab_n{n}_pct"] / 100 * n * converter.TCLK
+                                         for n in periods})
 
 
 # ----------------------------------------------------------------------------
@@ -197,26 +249,14 @@ def noise_floor_rise(plant, network, modulator, single, hopping):
 def main():
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
+    vdig = float(environment("SIGNOFF_VDIG"))
     network = measure_network(folder)
     r_high, r_low, v_diode = measure_switches(folder, vdd)
     chop = measure_chop(folder)
+    balance = measure_balance(folder, vdd, vdig)
 
-    # Chop-made edges take the chop bench's lead over crossing-made ones.
-    chop_delay = COMPARATOR_DELAY - (chop["cross_delay_ns"] - chop["chop_delay_ns"]) * 1e-9
     plant = converter.Plant(vin=vdd, r_high=r_high, r_low=r_low, v_diode=v_diode, i_load=0.15)
-    vpp = vdd / 3.3
-    # The long blocks of the chop bench split into an error per transition
-    # and an offset of every B cycle, each applied where it arises.
-    vs_error = chop["vs_transition_nvs"] * 1e-9
-    modulator = converter.Modulator(vpp={n: vpp * CODES[n] * n / K for n in CODES},
-                                    top=0.53 * vdd, vref_noise=AMPLIFIER_NOISE,
-                                    delay_rise=COMPARATOR_DELAY, delay_fall=COMPARATOR_DELAY,
-                                    chop_delay=chop_delay,
-                                    d=chop["d_ns"] * 1e-9, td=chop["td_ns"] * 1e-9,
-                                    notch_a=chop_post.NOTCH_A * converter.TCLK,
-                                    vs_error_ab=vs_error, vs_error_ba=vs_error,
-                                    b_offset=chop["vs_b_offset_nvs"] * 1e-9)
-
+    modulator = modulator_from(balance, chop)
     single = figures.run_mode(plant, network, modulator, "single")
     hopping = figures.run_mode(plant, network, modulator, "four")
     spur_db, spur_frequency, _, _ = figures.spur_of(plant, single, hopping)
@@ -227,6 +267,11 @@ def main():
     for name in ("d_ns", "td_ns", "notch_ns", "vs_err_nvs", "vs_transition_nvs", "vs_b_offset_nvs",
                  "hs_width_err_ps", "cross_delay_ns", "chop_delay_ns"):
         print(f"chop_{name} = {chop[name]:.4f}")
+    for name in ("ab_pct", "ab_signed_pct", "ab_n_pct", "ab_n_signed_pct", "duty_pct", "top_v"):
+        print(f"{name} = {balance[name]:.4f}")
+    for n in balance_post.PERIODS:
+        print(f"ab_n{n}_pct = {balance[f'ab_n{n}_pct']:.4f}")
+        print(f"ramp_vpp{n}_mv = {balance[f'vpp{n}_mv']:.2f}")
     print(f"comp3_r1_ohm = {network.r1:.1f}")
     print(f"comp3_c1_pf = {network.c1 * 1e12:.3f}")
     print(f"spur_db = {spur_db:.2f}")

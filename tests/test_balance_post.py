@@ -44,9 +44,9 @@ def synthetic(levels, width_a, width_b, repeat=3, step=TCLK / 64):
     return time, up, chop, pwm, ramp, vc
 
 
-def run(levels, width_a, width_b, duty_pct=50.0):
-    judged = balance_post.cycles(*synthetic(levels, width_a, width_b), 1.2, 3.3)
-    return balance_post.figures(judged, duty_pct)
+def run(levels, width_a, width_b, judge=None):
+    judged = balance_post.cycles(*synthetic(levels, width_a, width_b), 1.2, 3.3, judge)
+    return balance_post.figures(judged)
 
 
 def test_known_difference_and_amplitude():
@@ -65,16 +65,25 @@ def test_worst_level_in_both_orders(order):
     assert result["ab_signed_pct"] == pytest.approx(-3.0, abs=0.05)
 
 
-def test_nearest_level_to_the_duty():
-    result = run(2, [0.30, 0.60], [0.29, 0.58], duty_pct=55.0)
+def test_per_period_at_the_middle_level():
+    result = run(3, [0.30, 0.60, 0.70], [0.29, 0.58, 0.70])
     assert result["duty_pct"] == pytest.approx(60.0, abs=0.1)
     assert result["ab_n15_pct"] == pytest.approx(2.0, abs=0.1)
+    assert result["ab_pct"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_cycles_before_the_judge_marker_are_left_out():
+    time, *columns = synthetic(2, [0.40, 0.40], [0.30, 0.40])
+    judge = np.where(time > time[-1] / 2, 1.0, 0.0)
+    judged = balance_post.cycles(time, *columns, 1.2, 3.3, judge)
+    assert {entry["level"] for entry in judged} == {1.1}
+    assert balance_post.figures(judged)["ab_pct"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_missing_class_fails():
     time, up, chop, pwm, ramp, vc = synthetic(1, [0.4], [0.4], repeat=1)
     with pytest.raises(ValueError):
-        balance_post.figures(balance_post.cycles(time, up, chop, pwm, ramp, vc, 1.2, 3.3), 50.0)
+        balance_post.figures(balance_post.cycles(time, up, chop, pwm, ramp, vc, 1.2, 3.3))
 
 
 def test_garbled_file_fails(tmp_path):

@@ -69,3 +69,54 @@ def test_printed_reads_the_figure_and_fails_on_garble():
     assert bench.printed("r_high = 5.962e-01\n", "r_high") == pytest.approx(0.5962)
     with pytest.raises(SystemExit):
         bench.printed("r_high = nan-ish\n", "r_low")
+
+
+# ----------------------------------------------------------------------------
+# Project decks written in place
+# ----------------------------------------------------------------------------
+
+def test_inlined_writes_nested_includes_and_root(tmp_path):
+    (tmp_path / "common").mkdir()
+    (tmp_path / "common" / "inner.spice").write_text("* inner\n.include common/leaf.spice\nr1 a b 1k\n")
+    (tmp_path / "common" / "leaf.spice").write_text("a1 [x] [y] model_$ROOT\n")
+    (tmp_path / "deck.sp").write_text("title\n.include common/inner.spice\nv1 a 0 1\n.end\n")
+    text = bench.inlined(tmp_path / "deck.sp", tmp_path)
+    assert text.splitlines() == ["title", "* inner", f"a1 [x] [y] model_{tmp_path}", "r1 a b 1k",
+                                 "v1 a 0 1"]
+
+
+def test_inlined_fails_on_a_missing_include(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include spice/missing.spice\n.end\n")
+    with pytest.raises(SystemExit):
+        bench.inlined(tmp_path / "deck.sp", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Modulator from the balance and chop figures
+# ----------------------------------------------------------------------------
+
+CHOP = {"cross_delay_ns": 2.0, "chop_delay_ns": 1.5, "vs_transition_nvs": 0.1, "d_ns": 0.5,
+        "td_ns": 0.4, "vs_b_offset_nvs": 0.2}
+
+
+def balance(ab16=1.0, ab18=-0.5):
+    figures = {"top_v": 1.8, "vpp15_mv": 940.0, "vpp16_mv": 941.0, "vpp17_mv": 942.0, "vpp18_mv": 943.0,
+               "ab_n15_pct": 0.0, "ab_n16_pct": ab16, "ab_n17_pct": 0.0, "ab_n18_pct": ab18}
+    return figures
+
+
+def test_modulator_takes_ramp_and_ab_per_period():
+    modulator = bench.modulator_from(balance(), CHOP)
+    assert modulator.vpp[15] == pytest.approx(0.940) and modulator.vpp[18] == pytest.approx(0.943)
+    assert modulator.top == pytest.approx(1.8)
+    # 1 % of a 16-clock period is 0.625 ns, and a negative A - B stays negative
+    assert modulator.ab_width[16] == pytest.approx(0.625e-9)
+    assert modulator.ab_width[18] == pytest.approx(-0.005 * 18 * 3.90625e-9)
+    assert modulator.ab_width[15] == 0.0
+
+
+def test_modulator_fails_without_a_period():
+    figures = balance()
+    del figures["ab_n17_pct"]
+    with pytest.raises(KeyError):
+        bench.modulator_from(figures, CHOP)
