@@ -9,7 +9,8 @@ PYTHON    ?= python3
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart extracted layout ramp-picture
+.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart extracted layout ramp-picture \
+        ramp-diff pwmcomp-diff
 
 all: netlist rtl layout
 
@@ -112,6 +113,20 @@ extracted: all
 	@mkdir -p build
 	signoff sim signoff/extra/extracted.toml converter --corner tt,ss_cold,ff_hot \
 	    -j 7 --out build/extracted_converter 2>&1 | tee build/extracted_converter.log
+
+# ----------------------------------------------------------------------------
+# Differential ramp and its comparator on their own benches, outside CI
+# ----------------------------------------------------------------------------
+
+ramp-diff: all
+	@mkdir -p build
+	signoff sim signoff/extra/ramp_diff.toml ramp_diff --corner tt,ss_cold,ff_hot \
+	    -j 3 --out build/ramp_diff 2>&1 | tee build/ramp_diff.log
+
+pwmcomp-diff: all
+	@mkdir -p build
+	signoff sim signoff/extra/pwmcomp_diff.toml pwmcomp_diff --corner tt,ss_cold,ff_hot \
+	    -j 3 --out build/pwmcomp_diff 2>&1 | tee build/pwmcomp_diff.log
 
 # ----------------------------------------------------------------------------
 # Ramp generator layout, drawn through Magic

@@ -51,6 +51,12 @@ def lines(periods):
     stop = starts[-1] + 1.0
     out += [f".csparam first = {first + 1}", f".csparam last = {len(periods) - 1}",
             f".param tstop = {stop:.4f}n", ".csparam tstop = {tstop}"]
+    return out + segment_lines(starts, periods)
+
+
+def segment_lines(starts, periods):
+    """Thermometer and binary DAC lines, each code set at its cycle start."""
+    out = []
     code = CODES[periods[0]]
     for unit in range(14, -1, -1):
         events = [(0.0, int((code >> 4) > unit))]

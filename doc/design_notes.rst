@@ -1212,3 +1212,281 @@ one start-up run filled the first wave again and the power run started after
 the other start-up runs and ended last, about 25 minutes after the
 converters. signoff seems to start runs in the order of their `minutes`
 (100, 70 and 60), so the listing was put back as it was.
+
+8. Differential ramp
+====================
+
+The differential ramp of the architecture is drawn as a first cut beside the
+single-ended ramp, which the analog top still uses. spice/ramp_diff.spice
+joins the present DAC units and reference to three new leaves: ramp_bridge
+(the switch bridge across two anti-parallel cap_cmim halves, with a cascode
+that keeps the DAC node still), ramp_cm (a stiff common-mode node at 0.378
+avdd that the bridge connects to the side that is not falling) and
+ramp_centre (an input chopper on the bridge's own gate lines, a 2 uA sense
+pair, an output chopper into matched diode stacks, a 5.6 pF integrator and a
+correction pair that injects no common-mode current). One DAC against a stiff
+node was chosen over a PMOS source DAC with a common-mode loop, because the
+held side then carries exactly the DAC current on the same edge, so no code
+step lags. benches/ramp_diff.sp drives the two bridge lines from two kit
+sg13g2_dfrbp_1 at transistor level, the odd-N turn through a kit mux that
+selects the inverted clock, and loads each ramp node with a 5/0.45 um PMOS
+gate. benches/ramp_diff_post.py reads A - B for the same threshold on r at
+three duties, the mean of r and the amplitude of each N, from 1 us after run.
+The working configuration is signoff/extra/ramp_diff.toml. The DAC code is
+still the 8-bit table of the present sequencer (163, 153, 144 and 136).
+
+8.1 Attempt 1
+-------------
+
+The table gives the first cut (`signoff sim signoff/extra/ramp_diff.toml
+ramp_diff`, schematic, about 330 CPU s and 48,000 to 52,000 points a run).
+
+.. list-table:: Differential ramp, first cut, schematic
+   :header-rows: 1
+
+   * - Point
+     - Vpp, mV
+     - match_pct
+     - mean of r, mV
+     - A - B, worst level
+     - A - B, worst N
+     - avdd current
+   * - tt 3.3 V
+     - 971
+     - 0.52
+     - 10.6
+     - -1.66 %
+     - -1.92 %
+     - 162 uA
+   * - ss_cold 2.7 V
+     - 643
+     - 0.69
+     - 7.9
+     - -0.07 %
+     - -1.86 %
+     - 125 uA
+   * - ss_cold 3.6 V
+     - 901
+     - 0.54
+     - 12.8
+     - -1.57 %
+     - -2.28 %
+     - 167 uA
+   * - ff_hot 2.7 V
+     - 937
+     - 0.39
+     - 2.0
+     - -0.03 %
+     - -0.26 %
+     - 142 uA
+   * - ff_hot 3.6 V
+     - 1,243
+     - 0.55
+     - 3.6
+     - -0.24 %
+     - -0.36 %
+     - 182 uA
+   * - tt 3.3 V, clock duty 49.8 %
+     - 971
+     - 0.52
+     - 11.4
+     - -1.83 %
+     - -2.10 %
+     - 162 uA
+   * - tt 3.3 V, clock duty 50.2 %
+     - 971
+     - 0.52
+     - 9.9
+     - -1.51 %
+     - -1.79 %
+     - 162 uA
+
+The ramp holds r within 1 to 4 mV while run is low, and the current stays
+under 200 uA, but A - B and the amplitude match miss at every point. The
+cause is the kept DAC unit, which cuts its current with a switch in the
+drain. An off unit's drain falls to 0 V and is recharged from the ramp when
+the unit turns on. The code changes about 0.35 ns before the bridge turns,
+so that charge always leaves ramp_n at a top turn: 0.64 mV per um of switch
+width, about 15 fC per 16-LSB unit, with a correlation of 0.96 over 20
+transitions. It gives a mean of +5 to +10 mV, about 0.6 % rms per cycle and
+a per-N A - B, since N = 15 is always entered by turning units on, and the
+centring loop can remove none of it. The integrator (about 1.4 us) has also
+not settled by the window, which starts 1 us after run. The binary cells
+measure 7.86, 1.85 and 0.90 LSB for 8, 2 and 1, which spreads code times N
+by 0.28 %, and r steps about 40 mV towards zero at every turn from the
+capacitance that swings there, which is symmetric between the halves.
+Earlier versions of the same cut read -2.76 % (the output chopper swapped
+nodes at different voltages, so the loop ran the wrong way) and -1.33 % (an
+unchopped offset from the mirrors' unequal drain voltages, now cascoded).
+
+8.2 Comparator with a precharged swap
+-------------------------------------
+
+xschem/pwmcomp_diff.sch is the comparator for the differential ramp, also
+beside the present one and not yet in the analog top. Two NMOS pairs of
+2/0.45 um with 60 uA tails share 27 kOhm rppd loads, one comparing vc with
+vrefc and the other the ramp gates g2a and g2b, so k is about 1. NMOS pairs
+were taken because a PMOS pair has no tail headroom at a common mode of
+1.35 V at 2.7 V and -40 C. About 0.75 uA of hysteresis is steered into the
+first stage, and a PMOS second stage, an inverter, a holding latch and an
+output inverter follow. Two unity-gain buffers of 20 uA on ramp_p and ramp_n
+precharge the gates through their own switches, and half-size dummies on g2a
+and g2b take back the charge that a precharge switch leaves. The gates leave
+their ramp nodes about 1.8 ns after pre rises and join the new nodes about
+2 ns after the chop edge, so the window is centred on the ramp top, and pwm
+is held from pre until about 2.4 ns after the edge. vrefc is meant to be
+avdd/2 from the reference that sets the ramp's common mode.
+
+benches/pwmcomp_diff.sp runs three copies of the comparator on floating
+cap_cmim pairs charged by bench currents reversed at the turns (the sequence
+A A B B A B A A with pre, the same with pre held low, and chop held low as
+the reference), vc through 1 kOhm and the driver's input gates as the load.
+The table gives its figures (`signoff sim
+signoff/extra/pwmcomp_diff.toml pwmcomp_diff`, schematic, about 200 s and
+24,000 points a run).
+
+.. list-table:: Comparator with a precharged swap, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt 3.3 V
+     - ss_cold 2.7 V
+     - ff_hot 3.6 V
+     - Target
+   * - charge per chop change, worst of 16
+     - 0.034 fC
+     - 0.096 fC
+     - 0.103 fC
+     - 0.1 fC
+   * - the same with a plain swap
+     - 6.58 fC
+     - 4.97 fC
+     - 7.65 fC
+     -
+   * - delay rise and fall at N = 17
+     - 2.46 and 2.42 ns
+     - 2.68 and 2.58 ns
+     - 2.59 and 2.54 ns
+     - 3 ns
+   * - fall minus rise spread over the four slopes
+     - 26 ps
+     - 10 ps
+     - 38 ps
+     - 30 ps
+   * - chop-made edge against ramp-made edge, worst
+     - 162 ps
+     - 116 ps
+     - 215 ps
+     - 50 ps
+   * - A - B of the comparator alone
+     - 0.011 %
+     - 0.005 %
+     - 0.015 %
+     - 0.05 %
+   * - avdd current
+     - 241 uA
+     - 222 uA
+     - 252 uA
+     - 300 uA
+
+The swap first moved 0.35 fC with the window inside pre, because the buffers
+then supplied the gates' displacement charge that the ramp would otherwise
+give; centring the window on the top, a 50 fF pole on each buffer and the
+dummies brought it to the table's figures (0.12 to 0.15 fC without the
+dummies). The chop-edge miss is the spread of the ramp-made delay over N
+(about 110 ps) plus a release gap of the output hold that moves from -50 ps
+at tt to +150 ps at ff_hot, which a fixed release delay cannot follow. A B
+half-pulse shorter than about 2.4 ns is lost. Hysteresis, offset samples and
+the other VIN points are not run.
+
+8.3 Attempt 2
+-------------
+
+The second attempt replaces the switched DAC units by steered ones, so no
+source drain moves at a code change. ramp_sunit keeps its 12/5 um source
+always on, as 16 fingers of 0.75 um, and a pair of 2/0.13 um switches sends
+its current either to the bridge's DAC node or to a dump node, which a copy
+of the bridge cascode (20/0.45 um, gate and drain on vcm) holds at the same
+level. ramp_sbinary builds 8, 4, 2 and 1 from the same finger, so the weights
+are exact ratios. The centring integrator went from 5.6 to 1.4 pF (about
+0.35 us), and the bench now runs 82 cycles, the first 66 as before, so that
+it can be judged 2 us after run as well as 1 us. vcm now carries a constant
+current, and its ripple per cycle fell from about 2.5 mV to 0.2 mV.
+
+.. list-table:: Differential ramp, steered DAC, schematic
+   :header-rows: 1
+
+   * - Point
+     - Judged from run
+     - match_pct
+     - mean of r, mV
+     - A - B, worst level
+     - A - B, worst N
+     - avdd current
+     - CPU s, points
+   * - tt 3.3 V
+     - 1 us
+     - 0.130
+     - -9.24
+     - 1.43 %
+     - 1.75 %
+     - 194 uA
+     - 386, 50,088
+   * - tt 3.3 V
+     - 2 us
+     - 0.129
+     - -5.11
+     - 0.52 %
+     - 0.76 %
+     - 194 uA
+     - 482, 61,956
+   * - ss_cold 2.7 V
+     - 1 us
+     - 0.633
+     - -7.48
+     - 1.30 %
+     - 2.06 %
+     - 148 uA
+     - 380, 47,830
+   * - ss_cold 3.6 V
+     - 1 us
+     - stopped at 1.54 us, time step too small at avdd_l while run is low
+     -
+     -
+     -
+     -
+     - 135, 16,494
+   * - ff_hot 2.7 V
+     - 1 us
+     - 0.197
+     - -6.50
+     - 1.05 %
+     - 1.33 %
+     - 171 uA
+     - 369, 51,947
+   * - ff_hot 3.6 V
+     - 1 us
+     - 0.132
+     - -5.78
+     - 0.69 %
+     - 0.86 %
+     - 221 uA
+     - 429, 52,054
+
+The amplitude match at tt is four times better than in the first cut, and
+A - B now follows the mean of r at about -0.16 % per mV, so what is left is
+the centring loop's error and settling, not DAC charge. The loop rings with
+the smaller capacitor (+36 mV, 0 at 0.5 us, -10 mV at 1.2 us, then a slow
+tail), so the 1 us window opens at its worst point. A zero in the integrator
+(about 200 kOhm of rppd in series) is the next step, but the sense current
+swings about 2 uA within each cycle, which already puts about 44 mV of
+ripple on the integrator. A run of ss_cold 3.6 V with method=gear, in a copy
+of the deck, reached its end and read 0.10 % and 0.53 % at 2 us; the deck as
+committed still stops there. The DAC now draws its full current all the
+time, which takes ff_hot 3.6 V to 221 uA against 200 uA. At ss_cold 2.7 V vcm
+sits at 1.02 V, so the DAC node under the cascode has little headroom and the
+amplitude rises 1.1 % from N = 15 to 18, inferred from the tt node voltages
+and not measured there. A cascode of 2 um instead of 20 um read 0.39 % and
+0.66 % at tt (2 us) in a copy, but leaves the dump-side drain near the edge
+of saturation, so it was not taken. Two attempts are recorded, and the
+differential ramp is not yet wired into the analog top.

@@ -18,8 +18,10 @@ named above. A row marked pending has no passing figure yet and stands in signof
 
 
 def limits(path):
-    rows = {}
-    for spec in tomllib.loads(Path(path).read_text())["spec"]:
+    """Rows of a configuration, those of its included limits file first."""
+    text = tomllib.loads(Path(path).read_text())
+    rows = limits(text["include"]) if "include" in text else {}
+    for spec in text.get("spec", []):
         bound = []
         if "min" in spec:
             bound.append(f"≥ {spec['min']}")

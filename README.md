@@ -87,7 +87,10 @@ reads 10.6 to 14.8 mV at tt, 6.6 and 8.6 mV at ss_cold and 18.3 and 26.3 mV at f
 the attempts. The spur row is missed for the same cause: the balance deck reads A and B pulses 1 to 5 % of the
 period apart for the same vc, and the cycle model with those differences finds the largest spur near the LC
 resonance (0.19 to 0.35 MHz), up to 1.5 dB above the single-frequency fundamental at ff_hot. The differential ramp of the
-architecture, which removes the cause, is not yet built. The stretch rows are printed by the model bench and
+architecture, which removes the cause, and its comparator with a precharged chop swap stand as first cuts beside the
+present cells (spice/ramp_diff.spice over ramp_bridge, ramp_cm, ramp_centre, ramp_sunit and ramp_sbinary, and
+xschem/pwmcomp_diff.sch), each on its own bench outside CI and not yet in the analog top. The ramp reads A − B of
+0.52 % at tt and the comparator moves 0.03 to 0.10 fC per chop change (design notes, section 8). The stretch rows are printed by the model bench and
 gate nothing: the noise-floor rise from 1 to 10 kHz reads 2.1 to 8.9 dB against 3 dB, and the spur suppression
 stays below its 25 dB stretch. The figure below shows the converter bench at tt and 3.3 V from
 the same run: the soft start from 2.2 µs, the chop from about 6.3 µs and the step to 150 mA at 12 µs.
@@ -122,6 +125,7 @@ Longer runs are make targets outside CI, each writing its log under build/:
 | `make crossed` | the shortest bench of each block at the crossed corners (ss hot, ff cold at 2.7 V, ss with bcs passives, ff with wcs passives), configuration signoff/extra/crossed.toml |
 | `make layout` | draws the ramp core into build/layout/ramp.gds (also part of `make all`); `make ramp-picture` remakes doc/ramp_layout.png |
 | `make restart` | the whole converter on the extracted ramp with en dropped and raised again into a charged output, at tt, ss_cold and ff_hot, configuration signoff/extra/extracted.toml |
+| `make ramp-diff`, `make pwmcomp-diff` | the first cuts of the differential ramp and its comparator on their own benches at tt, ss_cold and ff_hot, configurations signoff/extra/ramp_diff.toml and pwmcomp_diff.toml |
 | `make extracted` | the converter bench on the extracted ramp at the seven locked points, configuration signoff/extra/extracted.toml (about 55 CPU minutes a run) |
 
 `bash .ci/run` is what continuous integration runs: it installs the packages, builds everything, runs `make test`
