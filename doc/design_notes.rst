@@ -1213,6 +1213,16 @@ the other start-up runs and ended last, about 25 minutes after the
 converters. signoff seems to start runs in the order of their `minutes`
 (100, 70 and 60), so the listing was put back as it was.
 
+With the balance deck inside the model bench (about 11 CPU minutes at each
+of its six points) and the first cuts of the differential ramp and
+comparator netlisted but not simulated, a complete .ci/run on a clean clone
+of commit 37f952c took 60 minutes of wall time and 452 CPU minutes, and
+ended SIGNOFF OPEN for jaspur.toml and SIGNOFF PASS for ramp.toml. Every
+figure that the earlier runs also made came out the same, since the seeds
+are fixed. The run took 30 minutes less than that of b589a5c on the same
+design, with 154 fewer CPU minutes, although the model bench now costs
+more. The cause was not looked into, and the machine was a fresh one.
+
 8. Differential ramp
 ====================
 
