@@ -15,11 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-CLOCK_PERIOD = 1.0 / 256e6
+from chop_post import worst
+from converter_post import CLOCK_PERIOD, PERIODS, crossings
+
 FILE_NAME    = "ramp_diff.txt"
 COLUMNS      = ("ramp_p", "ramp_n", "upa", "run", "vcm")
 SETTLE       = 2e-6
-PERIODS      = (15, 16, 17, 18)
 DUTIES       = (0.3, 0.5, 0.7)
 TOP_WINDOW   = (-1e-9, 4e-9)
 FIT_SPAN     = (0.2, 0.8)
@@ -53,14 +54,6 @@ def read(path):
 # ----------------------------------------------------------------------------
 # Waveform measures
 # ----------------------------------------------------------------------------
-
-def crossings(time, value, level, rising):
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def clip(time, value, begin, end):
     """Samples inside [begin, end] with interpolated end points."""
@@ -172,11 +165,6 @@ def figures(time, signals):
     out["lag_ns"] = lag * 1e9
     out["cycles"] = len(found)
     return out
-
-
-def worst(values):
-    values = list(values)
-    return values[int(np.argmax(np.abs(values)))]
 
 
 # ----------------------------------------------------------------------------
