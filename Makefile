@@ -10,7 +10,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart extracted layout ramp-picture \
-        ramp-diff pwmcomp-diff
+        ramp-diff pwmcomp-diff balance-diff
 
 all: netlist rtl layout
 
@@ -120,6 +120,8 @@ extracted: all
 
 ramp-diff: all
 	@mkdir -p build
+	signoff sim signoff/extra/ramp_diff.toml ramp_dac --corner tt,ss_cold,ff_hot \
+	    -j 3 --out build/ramp_dac 2>&1 | tee build/ramp_dac.log
 	signoff sim signoff/extra/ramp_diff.toml ramp_diff --corner tt,ss_cold,ff_hot \
 	    -j 3 --out build/ramp_diff 2>&1 | tee build/ramp_diff.log
 
@@ -127,6 +129,11 @@ pwmcomp-diff: all
 	@mkdir -p build
 	signoff sim signoff/extra/pwmcomp_diff.toml pwmcomp_diff --corner tt,ss_cold,ff_hot \
 	    -j 3 --out build/pwmcomp_diff 2>&1 | tee build/pwmcomp_diff.log
+
+balance-diff: all
+	@mkdir -p build
+	signoff sim signoff/extra/balance_diff.toml balance_diff --corner tt,ss_cold,ff_hot \
+	    --at duty=0.498,0.502 -j 6 --out build/balance_diff 2>&1 | tee build/balance_diff.log
 
 # ----------------------------------------------------------------------------
 # Ramp generator layout, drawn through Magic

@@ -54,12 +54,6 @@ Xbdb  db     db_i  vdig 0 sg13g2_buf_1
 Xffa  upa upa_n ckff da vdig vdig 0 sg13g2_dfrbp_1
 Xffb  upb upb_n ckff db vdig vdig 0 sg13g2_dfrbp_1
 
-Ru14   unit14_a unit14_i 500
-Ru13   unit13_a unit13_i 500
-Ru12   unit12_a unit12_i 500
-Ru11   unit11_a unit11_i 500
-Ru10   unit10_a unit10_i 500
-Ru9    unit9_a  unit9_i  500
 Ru8    unit8_a  unit8_i  500
 Ru7    unit7_a  unit7_i  500
 Ru6    unit6_a  unit6_i  500
@@ -74,12 +68,6 @@ Rl2    lsb2_a   lsb2_i   500
 Rl1    lsb1_a   lsb1_i   500
 Rl0    lsb0_a   lsb0_i   500
 
-Xb14  unit14 unit14_i vdig 0 sg13g2_buf_1
-Xb13  unit13 unit13_i vdig 0 sg13g2_buf_1
-Xb12  unit12 unit12_i vdig 0 sg13g2_buf_1
-Xb11  unit11 unit11_i vdig 0 sg13g2_buf_1
-Xb10  unit10 unit10_i vdig 0 sg13g2_buf_1
-Xb9   unit9  unit9_i  vdig 0 sg13g2_buf_1
 Xb8   unit8  unit8_i  vdig 0 sg13g2_buf_1
 Xb7   unit7  unit7_i  vdig 0 sg13g2_buf_1
 Xb6   unit6  unit6_i  vdig 0 sg13g2_buf_1
@@ -98,11 +86,11 @@ Xbl0  lsb0   lsb0_i   vdig 0 sg13g2_buf_1
 * Ramp and the comparator pair it drives
 * ------------------------------------------------------------------------------
 
+.include $ROOT/spice/ramp_dac.spice
 .include $ROOT/spice/ramp_diff.spice
 
 Xdut avdd vdig 0 ibp run upa upb
-+ unit14 unit13 unit12 unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1 unit0
-+ lsb3 lsb2 lsb1 lsb0 ramp_p ramp_n ramp_diff
++ unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1 unit0 lsb3 lsb2 lsb1 lsb0 ramp_p ramp_n ramp_diff
 
 XMcp  0 ramp_p tail tail sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 XMcn  0 ramp_n tail tail sg13_hv_pmos w=5u l=0.45u ng=1 m=1
@@ -112,7 +100,10 @@ xw_rn ramp_n 0 cparasitic c=30f
 
 .control
 save v(ramp_p) v(ramp_n) v(upa) v(upb) v(run) i(vbat) v(xdut.vcm) v(xdut.xcentre.vint)
-tran 1n $&tstop 0 0.25n uic
+* Steps of at most 0.1 ns. At ss and -40 C a 0.25 ns limit gave a NaN in three
+* of four runs, with gear as well, each 0.43 ns after a rising clock edge, on
+* the flip-flop clock edge and away from any turn or code step.
+tran 1n $&tstop 0 0.1n uic
 
 * r while held, over the last microsecond before run
 let r = v(ramp_p) - v(ramp_n)

@@ -20,7 +20,7 @@ from converter_post import CLOCK_PERIOD, PERIODS, crossings
 
 FILE_NAME    = "ramp_diff.txt"
 COLUMNS      = ("ramp_p", "ramp_n", "upa", "run", "vcm")
-SETTLE       = 2e-6
+SETTLE       = 4e-6
 DUTIES       = (0.3, 0.5, 0.7)
 TOP_WINDOW   = (-1e-9, 4e-9)
 FIT_SPAN     = (0.2, 0.8)

@@ -5,13 +5,19 @@
 import sys
 from pathlib import Path
 
-from ramp_stim import CLOCK_NS, SEED, START_NS, pwl, segment_lines, sequence
+from ramp_stim import CLOCK_NS, SEED, START_NS, pwl, sequence
 
 RUN_AFTER_NS = 2000.0
 
-# Sixteen cycles beyond the drawn ramp's 66 give the centring loop 2 us after
-# run before the judged cycles, with the same draw for the first 66.
-CYCLES = 82
+# 12240/N is exact for every N. Every code holds the 42 units of the fixed
+# base (672 LSB), so only nine units and the binary cells switch.
+CODES = {15: 816, 16: 765, 17: 720, 18: 680}
+BASE  = 672
+UNITS = 9
+
+# The chop starts 64 cycles after run, so the ramp is judged from 4 us after
+# run, over about 40 cycles. The first 66 are the drawn ramp bench's draw.
+CYCLES = 130
 
 
 def starts_of(periods):
@@ -44,6 +50,25 @@ def run_release(periods):
     raise ValueError(f"no cycle starts after {RUN_AFTER_NS:g} ns")
 
 
+def dac_lines(starts, periods):
+    """Thermometer lines of the switched units and the binary lines, each
+    code set at its cycle start."""
+    def level(n, unit=None, bit=None):
+        extra = CODES[n] - BASE
+        return int((extra >> 4) > unit) if bit is None else (extra >> bit) & 1
+
+    out = []
+    for unit in range(UNITS - 1, -1, -1):
+        events = [(0.0, level(periods[0], unit=unit))]
+        events += [(start, level(n, unit=unit)) for start, n in zip(starts, periods)]
+        out.append(pwl(f"unit{unit}", f"unit{unit}_a", events))
+    for bit in range(3, -1, -1):
+        events = [(0.0, level(periods[0], bit=bit))]
+        events += [(start, level(n, bit=bit)) for start, n in zip(starts, periods)]
+        out.append(pwl(f"lsb{bit}", f"lsb{bit}_a", events))
+    return out
+
+
 def lines(periods):
     starts = starts_of(periods)
     up, down, select = flip_flop_inputs(periods)
@@ -52,7 +77,7 @@ def lines(periods):
            pwl("da", "da_a", up), pwl("db", "db_a", down), pwl("sel", "sel_a", select),
            f".param trun = {run_release(periods):.4f}n",
            f".param tstop = {starts[-1] + 1.0:.4f}n"]
-    return out + segment_lines(starts, periods)
+    return out + dac_lines(starts, periods)
 
 
 def main(path):

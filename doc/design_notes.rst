@@ -1228,22 +1228,24 @@ more. The cause was not looked into, and the machine was a fresh one.
 
 The differential ramp of the architecture is drawn as a first cut beside the
 single-ended ramp, which the analog top still uses. spice/ramp_diff.spice
-joins the present DAC units and reference to three new leaves: ramp_bridge
-(the switch bridge across two anti-parallel cap_cmim halves, with a cascode
-that keeps the DAC node still), ramp_cm (a stiff common-mode node at 0.378
-avdd that the bridge connects to the side that is not falling) and
+joins the reference to a 10-bit steered DAC (spice/ramp_dac.spice) and three
+leaves: ramp_bridge (the switch bridge across two anti-parallel cap_cmim
+halves, with a cascode that keeps the DAC node still and a bleed across the
+capacitor), ramp_cm (a stiff common-mode node at 0.378 avdd that the bridge
+connects to the side that is not falling, and the cascode bias) and
 ramp_centre (an input chopper on the bridge's own gate lines, a 2 uA sense
-pair, an output chopper into matched diode stacks, a 5.6 pF integrator and a
-correction pair that injects no common-mode current). One DAC against a stiff
-node was chosen over a PMOS source DAC with a common-mode loop, because the
-held side then carries exactly the DAC current on the same edge, so no code
-step lags. benches/ramp_diff.sp drives the two bridge lines from two kit
-sg13g2_dfrbp_1 at transistor level, the odd-N turn through a kit mux that
-selects the inverted clock, and loads each ramp node with a 5/0.45 um PMOS
-gate. benches/ramp_diff_post.py reads A - B for the same threshold on r at
-three duties, the mean of r and the amplitude of each N, from 1 us after run.
-The working configuration is signoff/extra/ramp_diff.toml. The DAC code is
-still the 8-bit table of the present sequencer (163, 153, 144 and 136).
+pair, an output chopper, a 0.47 pF integrator and a correction pair that
+injects no common-mode current). One DAC against a stiff node was chosen over
+a PMOS source DAC with a common-mode loop, because the held side then carries
+exactly the DAC current on the same edge, so no code step lags.
+benches/ramp_diff.sp drives the two bridge lines from two kit sg13g2_dfrbp_1
+at transistor level, the odd-N turn through a kit mux that selects the
+inverted clock, and loads each ramp node with a 5/0.45 um PMOS gate.
+benches/ramp_diff_post.py reads A - B for the same threshold on r at three
+duties, the mean of r and the amplitude of each N, from 4 us after run,
+because the chop starts 64 cycles after run. The working configuration is
+signoff/extra/ramp_diff.toml. The sequencer still drives the 8-bit table of
+the single-ended ramp, so the bench makes the 10-bit lines itself.
 
 8.1 Attempt 1
 -------------
@@ -1500,3 +1502,403 @@ and not measured there. A cascode of 2 um instead of 20 um read 0.39 % and
 0.66 % at tt (2 us) in a copy, but leaves the dump-side drain near the edge
 of saturation, so it was not taken. Two attempts are recorded, and the
 differential ramp is not yet wired into the analog top.
+
+8.4 Attempt 3
+-------------
+
+The third attempt damps the centring loop, gives the DAC node headroom at
+ss_cold, holds the bridge in a cleaner way while run is low, and moves the DAC
+to the exact 10-bit table. The loop was a double integrator: the floating
+capacitor integrates the correction current and the integrator integrates
+the sensed sign of r, so it rang with no zero. A bleed of about 170 kOhm
+(rppd 0.5/330 um) across the ramp capacitor now gives the proportional term
+(about 0.36 us with the capacitor). It is half-wave symmetric, so it does not
+part A from B, and its effect on the amplitude from N = 15 to 18 is about
+0.025 %. With the bleed alone the loop was overdamped and still read -0.7 mV
+of mean 4 us after run, so the integrator went from 1.4 to 0.47 pF. The
+bridge cascode and the dump cascode now take their gate from a replica in
+ramp_cm that sits 0.23 avdd below vcm, which raised the DAC node at ss_cold
+2.7 V from 0.16 V to 0.49 V. While run is low the cascode's gate is pulled
+low and idac is tied to idump, so idac no longer drops 0.8 V when run rises
+and the first cycle starts 1 to 8 mV off centre instead of 35 mV. The sense
+pair's stacked diode loads became single diodes with their own bias stacks,
+because at ss_cold 2.7 V the stacks cut off the sense PMOS near the valley,
+and the loop then saw only a band of r (it read -1.38 % there). A bias
+device of about 7 uA in ramp_cm was removed, since the steered DAC keeps its
+follower on by itself.
+
+At ss and -40 C the bench stopped with a NaN in three of four runs with a
+0.25 ns step limit, with gear as well. Each stop fell 0.43 ns after a rising
+clock edge, on the flip-flops' clock edge and away from any turn or code step,
+and the same time point with two different ramp circuits, so the cause most
+likely lies in the kit flip-flops at -40 C. The device was not found. The
+bench now limits its step to 0.1 ns, with the reason beside the line, and
+every corner reaches its end.
+
+The 10-bit table 12240/N (816, 765, 720 and 680) is exact at every N, where
+the 8-bit table left N = 15 short by 0.12 % (163 times 15 is 2445 against
+2448). Every code holds 672 LSB, so 42 of the 51 units of 16 LSB never
+switch and are drawn as one fixed base (ramp_sbase). Nine steered units and
+the binary cells take the rest, on 13 lines instead of 19. The 2 LSB cell is
+used by no code of the table but keeps the binary cell complete. Every cell is
+built from one finger of 1.2/10 um, and the 2 and 1 LSB cells use that finger
+at twice and four times the length, a weight error of a few percent that is
+0.01 % of a code. The idac node moves about 13 mV between codes 816 and 680
+with the cascode's gate-source voltage. With 5 um sources this moved the
+current times N of the four codes by +-0.05 % (0.6 um fingers, tt, DC), and
+with 10 um by +-0.022 %. benches/ramp_dac.sp steps one DAC through the four
+codes at its operating point, loaded by the bridge, so that a mismatch
+sample compares its own codes. The table gives its figures (`signoff sim
+signoff/extra/ramp_diff.toml ramp_dac`, schematic, a few seconds a run).
+
+.. list-table:: Ten-bit DAC, current times N of each code against the mean of the four, schematic
+   :header-rows: 1
+
+   * - Point
+     - N = 15
+     - N = 16
+     - N = 17
+     - N = 18
+     - DAC node, lowest
+     - Current at N = 16
+   * - tt 3.3 V
+     - -0.017 %
+     - -0.005 %
+     - +0.006 %
+     - +0.016 %
+     - 0.52 V
+     - 57.8 uA
+   * - ss_cold 2.7 V
+     - -0.027 %
+     - -0.010 %
+     - +0.010 %
+     - +0.027 %
+     - 0.49 V
+     - 43.8 uA
+   * - ss_cold 3.6 V
+     - -0.020 %
+     - -0.008 %
+     - +0.008 %
+     - +0.021 %
+     - 0.57 V
+     - 57.3 uA
+   * - ff_hot 2.7 V
+     - -0.024 %
+     - -0.005 %
+     - +0.008 %
+     - +0.021 %
+     - 0.44 V
+     - 52.0 uA
+   * - ff_hot 3.6 V
+     - -0.016 %
+     - -0.003 %
+     - +0.005 %
+     - +0.014 %
+     - 0.53 V
+     - 67.7 uA
+
+Over 20 fixed-seed mismatch samples at tt 3.3 V the worst code reads
+0.064 % (sigma 0.017 %), within the 0.1 % that the ramp row allows.
+
+The table gives the ramp bench on the circuit as committed (`signoff sim
+signoff/extra/ramp_diff.toml ramp_diff`, the VIN ends with `--at`,
+schematic, judged from 4 us after run over 38 cycles). The same loop with the
+8-bit table read A - B of -0.26 % (tt), 0.15 and 0.17 % (ss_cold) and 0.04
+and -0.06 % (ff_hot), worst N 0.10 to 0.52 %, and 194 to 220 uA. A run costs
+about 830 to 920 CPU s and 129,000 to 135,000 points.
+
+.. list-table:: Differential ramp, attempt 3 with the 10-bit DAC, schematic
+   :header-rows: 1
+
+   * - Point
+     - A - B, worst level
+     - A - B, worst N
+     - A - B rms per cycle
+     - match_pct
+     - worst cycle mean of r
+     - Vpp
+     - avdd current
+   * - tt 3.3 V
+     - -0.135 %
+     - -0.237 %
+     - 0.283 %
+     - 0.030
+     - 2.5 mV
+     - 874 mV
+     - 161 uA
+   * - ss_cold 2.7 V
+     - 0.076 %
+     - 0.200 %
+     - 0.388 %
+     - 0.042
+     - -1.9 mV
+     - 602 mV
+     - 129 uA
+   * - ss_cold 3.6 V
+     - 0.084 %
+     - 0.376 %
+     - 0.443 %
+     - 0.039
+     - -3.0 mV
+     - 789 mV
+     - 165 uA
+   * - ff_hot 2.7 V
+     - 0.030 %
+     - 0.106 %
+     - 0.147 %
+     - 0.082
+     - -1.3 mV
+     - 874 mV
+     - 144 uA
+   * - ff_hot 3.6 V
+     - -0.064 %
+     - -0.109 %
+     - 0.162 %
+     - 0.078
+     - 1.7 mV
+     - 1,142 mV
+     - 183 uA
+
+The avdd current fell by about 35 uA, because the steered DAC draws all of
+its cells all the time and the 10-bit DAC has 166 of the old LSB in all
+against 255. The amplitude match holds at tt and ss_cold, but at ff_hot the
+swing rises about 0.15 % from N = 15 to 18 against a DAC that reads +-0.02 %
+at its operating point, so the rest comes from the ramp's turns. A - B is
+within 0.05 % only at ff_hot 2.7 V, and the worst N misses at every point.
+The largest per-N term is an offset of the mean of r that follows the code,
+about +0.09 mV per 8-bit LSB at tt, which appears as a step at each code
+change. Delaying the code lines by 0.8 ns in a copy did not remove it, so
+the flip-flop and shifter lead of the code over the turn is not its cause.
+The remaining candidate is the charge of the DAC node: it moves about 13 mV
+between codes 816 and 680, and the switches of the steered cells sit in
+their linear region (at tt the base's source drain sits 8 mV below the DAC
+node), so the large source drains follow the node, and their charge passes
+through the cascode into the ramp at each code change, an offset that
+depends only on the code. Switches held in
+saturation by a lower gate level, or a regulated cascode, would keep that
+charge in the DAC. Any gain mismatch between the two paths after the output
+chopper is not chopped either: 1 % gives about 2 mV of mean, so those paths
+must match within about 0.14 %, and no mismatch run was made. A fully
+differential chopped integrator removes that term. The bench reads A - B on
+an ideal threshold of r, so the comparator's part is in section 8.6. Three
+attempts are recorded, and the ramp row stays pending with the figures of
+this table.
+
+8.5 Comparator release from a replica
+-------------------------------------
+
+The fixed release of the output hold (10 uA into 11.4 fF, tripping at the NMOS
+threshold) got later as avdd rose while the comparator got faster, so at the
+VIN ends the chop-made edges landed 421 ps (ss_cold 3.6 V) and 515 ps (ff_hot
+2.7 V) from the ramp-made ones. The hold is now released by a replica: a
+scaled copy of the comparator's first and second stages and a minimum
+inverter, with its inputs on vrefc, into which a current step is switched at
+the chop edge. The old state gets half the current of the new one, from a
+long PMOS source, so the step rises with avdd and falls when hot, as the
+ramp-made delay does, and pwm is held from pre until the replica has decided.
+The replica adds about 50 uA. About 100 fF of cap_cmim on ibp and on the
+starved chop delay's bias stop the chain from kicking the bias at each chop
+edge, which had made the A to B and B to A releases differ by about 200 ps,
+and the hold inverter's length went from 2 to 1 um so that both chop-made
+edges come out alike. The table gives the figures (`signoff sim
+signoff/extra/pwmcomp_diff.toml pwmcomp_diff`, the VIN ends with `--at`,
+schematic, 157 to 191 CPU s and 21,500 to 25,200 points a run; the log holds
+the CPU line of three of the four N, so the full figure is about a third
+higher).
+
+.. list-table:: Comparator with a replica release, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt 3.3 V
+     - ss_cold 2.7 V
+     - ss_cold 3.6 V
+     - ff_hot 2.7 V
+     - ff_hot 3.6 V
+     - Target
+   * - chop-made edge against ramp-made edge, worst
+     - 89 ps
+     - 227 ps
+     - 106 ps
+     - 159 ps
+     - 182 ps
+     - 50 ps
+   * - the same with the fixed release
+     - 162 ps
+     - 116 ps
+     - 421 ps
+     - 515 ps
+     - 215 ps
+     -
+   * - charge per chop change, worst of 16
+     - 0.037 fC
+     - 0.077 fC
+     - 0.032 fC
+     - 0.142 fC
+     - 0.103 fC
+     - 0.1 fC
+   * - fall minus rise spread over the four slopes
+     - 33 ps
+     - 17 ps
+     - 34 ps
+     - 26 ps
+     - 43 ps
+     - 30 ps
+   * - delay rise and fall at N = 17
+     - 2.46 and 2.42 ns
+     - 2.69 and 2.58 ns
+     - 2.32 and 2.31 ns
+     - 2.98 and 2.80 ns
+     - 2.60 and 2.54 ns
+     - 3 ns
+   * - avdd current
+     - 276 uA
+     - 251 uA
+     - 272 uA
+     - 275 uA
+     - 294 uA
+     - 300 uA
+   * - A - B of the comparator alone
+     - 0.008 %
+     - 0.003 %
+     - 0.008 %
+     - 0.010 %
+     - 0.008 %
+     - 0.05 %
+
+The chop-edge target is still missed at every point. The ramp-made delay
+itself spreads 105 to 145 ps over N, about 80 ps of it from the second stage
+slewing its output from the rail and 30 ps from the hysteresis, and no
+release can follow a spread that depends on the slope. The replica follows
+avdd but runs about 150 ps early at ss_cold and 100 ps late at ff_hot. The
+fixed release read 0.161 fC at ff_hot 2.7 V as well. The slope spread rose at
+tt and ff_hot 3.6 V with the core unchanged, for a reason not found. At 294 uA
+the comparator meets its own 300 uA but not the 280 uA that the controller
+budget gives it. At tt and N = 17, a B half-pulse at the start of a run is
+kept from between 3 and 4 ns (2 to 3 ns with the fixed release), and one at
+the end of a run is lost below about 5 ns and kept at 7 ns in both, because
+pwm is frozen from pre, 3.9 ns before the edge. Kept half-pulses near the edge
+come out 0.3 to 0.6 ns too wide. Four other releases were tried in copies and
+dropped: the ramp pair's tail frozen and released at the edge (1.1 to 1.6 ns
+short of the ramp-made delay, moving 200 ps with avdd and temperature), an
+rppd charged from avdd (moved 0.86 ns between the corners with the passives),
+a replica driven from the bias mirror (followed avdd the wrong way) and a
+replica with a symmetric step (the best range, 165 ps at N = 17, until its
+wire loads moved it 250 ps late). A latch load in the second stage, a
+cross-coupled boost and an output clamp did not shrink the spread over N. A
+faster regenerative core is the next step. Hysteresis, offset samples and
+the half-pulse limits at the other corners are not run, and the replica's
+timing depends on a few fF, so it needs the layout.
+
+8.6 Balance deck of the differential core
+-----------------------------------------
+
+benches/balance_diff.sp joins the differential ramp and pwmcomp_diff as the
+analog top will wire them, and reads the figure that the spur row depends on:
+A - B at pwm for the same vc, after settling. The bridge's two sides, chop and
+pre come from four kit sg13g2_dfrbp_1 at transistor level on one bench clock
+(duty from the corner, 49.8 and 50.2 % as two runs), chop, pre and run through
+lvlshift, the 13 DAC lines through 500 Ohm and kit buffers. N and chop follow
+the project's fixed sequence, pre is high for the last clock period before
+each chop change, and the chop starts 65 cycles after the cycle in which run
+rises (6.26 us), where judging starts. vc steps through three levels through
+1 kOhm (the duty 1.5 V/vdd and 0.12 below and above it on the amplitude
+vpp_share times vdd, 0.303 at tt and ff_hot and 0.21 at ss_cold, because a
+fixed vdd/3.3 put the upper level's A pulse across the cycle edge at ss_cold).
+vrefc comes from an rppd divider of avdd with a cap_cmim, and pwm is loaded
+by the driver's input gates. benches/balance_diff_post.py takes cycles() and
+figures() from the single-ended balance deck's post script with r = ramp_p -
+ramp_n. Every run simulates 10.57 us and judges 62 cycles, with 2 A and 2 B
+cycles of every N at the middle level and at least 4 of each side at the
+others. Measured on short copies, a run costs about 190 CPU s and 14,600
+points per simulated us, 1,980 to 2,080 CPU s in all (`make balance-diff`,
+`minutes` 100).
+
+The table gives the runs. The first four were made on the ramp of attempt 2
+and the comparator with the fixed release, two on the ramp of attempt 3 with
+the 8-bit table and a comparator netlist between the two releases, and the
+last on the circuit as committed (ramp of attempt 3 with the 10-bit DAC,
+comparator with the replica release).
+
+.. list-table:: Balance deck of the differential core, schematic
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - A - B, worst level
+     - A - B, worst N
+     - A - B at the low, middle and high level
+     - Vpp
+     - CPU s, points
+   * - tt 3.3 V, duty 49.8 %
+     - attempt 2, fixed release
+     - -0.637 %
+     - -0.420 % (N = 15)
+     - -0.64, -0.10 and -0.16 %
+     - 862 mV
+     - 2,039, 154,120
+   * - tt 3.3 V, duty 50.2 %
+     - attempt 2, fixed release
+     - -0.634 %
+     - -0.339 % (N = 15)
+     - -0.63, -0.04 and -0.10 %
+     - 862 mV
+     - 2,063, 154,463
+   * - ff_hot 3.6 V, duty 50.2 %
+     - attempt 2, fixed release
+     - -0.345 %
+     - -0.310 % (N = 15)
+     - -0.35, -0.06 and +0.11 %
+     - 1,124 mV
+     - 2,084, 158,704
+   * - ss_cold 2.7 V, duty 50.2 %
+     - attempt 2, fixed release
+     - no A cycle at the upper level (vpp_share not yet set)
+     -
+     - -0.45 and -1.24 %, none
+     - 567 mV
+     - 1,984, 145,214
+   * - ss_cold 2.7 V, duty 50.2 %
+     - attempt 3, 8-bit table
+     - -0.330 %
+     - -0.490 % (N = 15)
+     - -0.09, -0.02 and -0.33 %
+     - 603 mV
+     - 1,986, 145,266
+   * - ff_hot 3.6 V, duty 49.8 %
+     - attempt 3, 8-bit table
+     - -0.324 %
+     - -0.266 % (N = 15)
+     - -0.32, -0.05 and -0.01 %
+     - 1,112 mV
+     - 2,076, 158,336
+   * - tt 3.3 V, duty 50.2 %
+     - attempt 3, 10-bit DAC, replica release (as committed)
+     - -0.253 %
+     - +0.269 % (N = 18)
+     -
+     - 870 mV
+     - 1,932, 153,885
+
+Every run misses 0.05 %, and the committed circuit reads -0.25 % at tt.
+Three causes were seen in the waveforms of the earlier runs. First, the
+chop swap is not clean when the comparator is wired to the ramp: r steps
+1.2 to 2.4 mV more at a top with a chop change than at one without, in both
+directions, about 2 to 3.5 fC on the ramp capacitor against the 0.1 fC that
+the comparator moves on its own bench. A cycles after a change are about
+0.46 % narrower than A cycles after none, and B cycles 0.32 % wider. The chop
+edge comes 0.08 to 0.17 ns before upa falls, but the ramp top comes 0.37
+(ff_hot), 0.51 (tt) and 0.86 ns (ss_cold) after it, so the precharge window
+sits up to about 1 ns off the top, by a different amount at each corner.
+Second, the centring loop is not settled when the chop starts: the mean of r
+reached zero only about 3.5 us after run, jumped to +3.6 mV when the chop
+started, swung to -3.2 mV about 2 us later and settled 2.5 us after the
+chop start, and the lower level, the first 0.6 us after the chop start,
+reads that kick. Third, each cycle's width varies by 0.2 to 0.5 % rms at the
+middle level, against the 0.1 % rms budget, in line with the ramp's per-N
+offset of section 8.4. On the first circuit at ss_cold each 0.098 V step of
+vc moved the duty by 23 and 30 % against 17 % for a gain of 1 (about 1.1 at
+tt). The next steps are a precharge window that follows the ramp's own top,
+a loop that has settled before the chop starts, and the DAC charge of
+section 8.4. On the committed circuit only tt at 50.2 % was run, and no run
+covers the other VIN points or mismatch samples.

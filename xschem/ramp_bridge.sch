@@ -21,7 +21,7 @@ C {lab_pin.sym} 580 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Bridge} -60 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=Mcas l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 700 0 0 {name=l9 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -20 700 0 0 {name=l9 sig_type=std_logic lab=gcas}
 C {lab_pin.sym} 20 670 0 1 {name=l10 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 730 0 1 {name=l11 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 20 700 0 1 {name=l12 sig_type=std_logic lab=vss}
@@ -64,16 +64,16 @@ C {lab_pin.sym} 580 1430 0 1 {name=l35 sig_type=std_logic lab=ramp_n}
 C {lab_pin.sym} 580 1400 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1400 0 0 {name=Mdump l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1400 0 0 {name=l37 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 1140 1370 0 1 {name=l38 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1140 1370 0 1 {name=l38 sig_type=std_logic lab=idump}
 C {lab_pin.sym} 1140 1430 0 1 {name=l39 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 1140 1400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {lifts idac to vcm, so Mcas is off and no current crosses the ramp} 1160 1330 0 0 0.2 0.2 {}
+T {ties idac to the dump while run is low, so idac stays near its run level} 1160 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1400 0 0 {name=Mcasd l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 1400 0 0 {name=l101 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1660 1400 0 0 {name=l101 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1700 1370 0 1 {name=l102 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1700 1430 0 1 {name=l103 sig_type=std_logic lab=idump}
 C {lab_pin.sym} 1700 1400 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {copy of Mcas, holds the DAC dump node near idac} 1720 1330 0 0 0.2 0.2 {}
+T {copy of Mcas, holds the dump node near idac} 1720 1330 0 0 0.2 0.2 {}
 T {Ramp capacitor} -60 2000 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=Ca model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l41 sig_type=std_logic lab=ramp_p}
@@ -111,6 +111,31 @@ C {lab_pin.sym} 0 3230 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 3200 0 0 {name=Widump model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 560 3170 0 0 {name=l105 sig_type=std_logic lab=idump}
 C {lab_pin.sym} 560 3230 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1400 0 0 {name=Mhb l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1400 0 0 {name=l201 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 2260 1370 0 1 {name=l202 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2260 1430 0 1 {name=l203 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2260 1400 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {ib on vcm while run is low, so it never floats at a turn} 2280 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1400 0 0 {name=Mgs l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1400 0 0 {name=l205 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2820 1370 0 1 {name=l206 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2820 1430 0 1 {name=l207 sig_type=std_logic lab=gcas}
+C {lab_pin.sym} 2820 1400 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {cascode gate from vcas while run is high} 2840 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1400 0 0 {name=Mgo l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 1400 0 0 {name=l209 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 3380 1370 0 1 {name=l210 sig_type=std_logic lab=gcas}
+C {lab_pin.sym} 3380 1430 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 1400 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {Mcas off by its gate while run is low} 3400 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1120 2100 0 0 {name=Rb w=0.5u l=330u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 2070 0 0 {name=l213 sig_type=std_logic lab=ramp_p}
+C {lab_pin.sym} 1120 2130 0 0 {name=l214 sig_type=std_logic lab=ramp_n}
+T {170 kohm bleed: 0.36 us with the ramp capacitor, damps the centring loop} 1160 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1120 3200 0 0 {name=Wgcas model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1120 3170 0 0 {name=l215 sig_type=std_logic lab=gcas}
+C {lab_pin.sym} 1120 3230 0 0 {name=l216 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=avdd}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=run}
@@ -122,3 +147,4 @@ C {iopin.sym} -400 -460 0 0 {name=p7 lab=ramp_p}
 C {iopin.sym} -400 -440 0 0 {name=p8 lab=ramp_n}
 C {opin.sym} -400 -420 0 0 {name=p9 lab=runb}
 C {iopin.sym} -400 -400 0 0 {name=p10 lab=idump}
+C {ipin.sym} -400 -380 0 0 {name=p11 lab=vcas}

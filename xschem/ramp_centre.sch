@@ -70,47 +70,36 @@ C {lab_pin.sym} 1700 1370 0 1 {name=l42 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1700 1430 0 1 {name=l43 sig_type=std_logic lab=nca}
 C {lab_pin.sym} 1700 1400 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1400 0 0 {name=Mna l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1400 0 0 {name=l45 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2260 1370 0 1 {name=l46 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2220 1400 0 0 {name=l45 sig_type=std_logic lab=nca}
+C {lab_pin.sym} 2260 1370 0 1 {name=l46 sig_type=std_logic lab=nca}
 C {lab_pin.sym} 2260 1430 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 1400 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {large area: mismatch after the chopper is not chopped} 2280 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1400 0 0 {name=Mna2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 1400 0 0 {name=l49 sig_type=std_logic lab=nca}
-C {lab_pin.sym} 2820 1370 0 1 {name=l50 sig_type=std_logic lab=nca}
-C {lab_pin.sym} 2820 1430 0 1 {name=l51 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2820 1400 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {stacked diode biases the cascode} 2840 1330 0 0 0.2 0.2 {}
+T {single diode, large area: mismatch after the chopper is not chopped} 2280 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=Mnb l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1800 0 0 {name=l53 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 1770 0 1 {name=l54 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -20 1800 0 0 {name=l53 sig_type=std_logic lab=ncb}
+C {lab_pin.sym} 20 1770 0 1 {name=l54 sig_type=std_logic lab=ncb}
 C {lab_pin.sym} 20 1830 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1800 0 0 {name=Mnb2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1800 0 0 {name=l57 sig_type=std_logic lab=ncb}
-C {lab_pin.sym} 580 1770 0 1 {name=l58 sig_type=std_logic lab=ncb}
-C {lab_pin.sym} 580 1830 0 1 {name=l59 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 580 1800 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {Integrator} -60 2400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=Mxa l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2500 0 0 {name=l61 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 2500 0 0 {name=l61 sig_type=std_logic lab=nca}
 C {lab_pin.sym} 20 2470 0 1 {name=l62 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 20 2530 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2500 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 2500 0 0 {name=Mqa l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2500 0 0 {name=l65 sig_type=std_logic lab=nca}
+C {lab_pin.sym} 540 2500 0 0 {name=l65 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 580 2470 0 1 {name=l66 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 580 2530 0 1 {name=l67 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 580 2500 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {cascode: Mxa sees the drain voltage of Mna} 600 2430 0 0 0.2 0.2 {}
+T {cascode from vbc: Mxa sees about the drain voltage of Mna} 600 2430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 2500 0 0 {name=Mxb l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 2500 0 0 {name=l69 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1100 2500 0 0 {name=l69 sig_type=std_logic lab=ncb}
 C {lab_pin.sym} 1140 2470 0 1 {name=l70 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1140 2530 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 2500 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2500 0 0 {name=Mqb l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 2500 0 0 {name=l73 sig_type=std_logic lab=ncb}
-C {lab_pin.sym} 1700 2470 0 1 {name=l74 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1660 2500 0 0 {name=l73 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1700 2470 0 1 {name=l74 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1700 2530 0 1 {name=l75 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1700 2500 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2500 0 0 {name=Mpb l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -118,27 +107,21 @@ C {lab_pin.sym} 2220 2500 0 0 {name=l77 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2260 2470 0 1 {name=l78 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2260 2530 0 1 {name=l79 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2260 2500 0 1 {name=l80 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2500 0 0 {name=Mpb2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 2500 0 0 {name=l81 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 2820 2470 0 1 {name=l82 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2820 2530 0 1 {name=l83 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 2820 2500 0 1 {name=l84 sig_type=std_logic lab=avdd}
-T {stacked diode biases the cascode} 2840 2430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=Mpv l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2900 0 0 {name=l85 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 2870 0 1 {name=l86 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 2930 0 1 {name=l87 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 20 2900 0 1 {name=l88 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 2900 0 0 {name=Mpq l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2900 0 0 {name=l89 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 540 2900 0 0 {name=l89 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 2870 0 1 {name=l90 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 580 2930 0 1 {name=l91 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 580 2900 0 1 {name=l92 sig_type=std_logic lab=avdd}
-T {cascode: Mpv sees the drain voltage of Mpb} 600 2830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 2900 0 0 {name=Ci model=cap_cmim w=30.5u l=30.5u m=1 spiceprefix=X}
+T {cascode from vbp: Mpv sees the drain voltage of Mpb} 600 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 2900 0 0 {name=Ci model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 2870 0 0 {name=l93 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 1120 2930 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {1.4 pF: 0.35 us with the 4 uS sense pair, settled before the first judged cycle} 1160 2830 0 0 0.2 0.2 {}
+T {0.47 pF: with the 0.36 us bleed, about 0.7 us to settle} 1160 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2900 0 0 {name=Mrs l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 2900 0 0 {name=l95 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 1700 2870 0 1 {name=l96 sig_type=std_logic lab=vint}
@@ -195,8 +178,8 @@ C {lab_pin.sym} 2800 4330 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 4700 0 0 {name=Wpb model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 4670 0 0 {name=l131 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 4730 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 4700 0 0 {name=Wpc model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 560 4670 0 0 {name=l133 sig_type=std_logic lab=pc}
+C {sg13g2_pr/cap_cpara.sym} 560 4700 0 0 {name=Wvbc model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 560 4670 0 0 {name=l133 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 560 4730 0 0 {name=l134 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1120 4700 0 0 {name=Wvint model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1120 4670 0 0 {name=l135 sig_type=std_logic lab=vint}
@@ -207,6 +190,44 @@ C {lab_pin.sym} 1680 4730 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2240 4700 0 0 {name=Wts model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2240 4670 0 0 {name=l139 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 2240 4730 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {Cascode bias} -60 5100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5200 0 0 {name=Mbc l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 5200 0 0 {name=l201 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 20 5170 0 1 {name=l202 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 5230 0 1 {name=l203 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 20 5200 0 1 {name=l204 sig_type=std_logic lab=avdd}
+T {1 uA, a tenth of the ibp diode} 40 5130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 5200 0 0 {name=Mbn2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5200 0 0 {name=l205 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 580 5170 0 1 {name=l206 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 580 5230 0 1 {name=l207 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 580 5200 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {two diodes: Mqa and Mqb sit one gate drop above Mna} 600 5130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 5200 0 0 {name=Mbn1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 5200 0 0 {name=l209 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1140 5170 0 1 {name=l210 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1140 5230 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 5200 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5200 0 0 {name=Mbk l=10u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 5200 0 0 {name=l213 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1700 5170 0 1 {name=l214 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 5230 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 5200 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {about 1 uA from vbn} 1720 5130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 5200 0 0 {name=Mbp2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 5200 0 0 {name=l217 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2260 5170 0 1 {name=l218 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2260 5230 0 1 {name=l219 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2260 5200 0 1 {name=l220 sig_type=std_logic lab=avdd}
+T {two diodes from avdd: keeps the stack off the 2.7 V floor} 2280 5130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 5200 0 0 {name=Mbp1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 5200 0 0 {name=l221 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2820 5170 0 1 {name=l222 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 2820 5230 0 1 {name=l223 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2820 5200 0 1 {name=l224 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/cap_cpara.sym} 3360 5200 0 0 {name=Wvbp model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3360 5170 0 0 {name=l225 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3360 5230 0 0 {name=l226 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=avdd}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=ibp}

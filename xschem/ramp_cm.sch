@@ -44,12 +44,6 @@ C {lab_pin.sym} 20 670 0 1 {name=l22 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 730 0 1 {name=l23 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {sources the DAC current at about 1.5 mS} 40 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 700 0 0 {name=Mb l=5u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 700 0 0 {name=l25 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 580 670 0 1 {name=l26 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 580 730 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 700 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {one DAC unit: keeps Mf on} 600 630 0 0 0.2 0.2 {}
 T {Compensation and decoupling} -60 1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Cc model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l29 sig_type=std_logic lab=vg}
@@ -72,8 +66,43 @@ C {sg13g2_pr/cap_cpara.sym} 2800 1400 0 0 {name=Wvcm model=cparasitic C=30f spic
 C {lab_pin.sym} 2800 1370 0 0 {name=l39 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2800 1430 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {runs to both sides of the bridge} 2840 1330 0 0 0.2 0.2 {}
+T {Cascode bias} -60 1900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=Mrs l=5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2000 0 0 {name=l201 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1970 0 1 {name=l202 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 20 2030 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2000 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {4 uA from vbn, so the drop across Rcas follows avdd} 40 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 2000 0 0 {name=Rcas w=0.5u l=480u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 1970 0 0 {name=l205 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 560 2030 0 0 {name=l206 sig_type=std_logic lab=xs}
+T {240 kohm: 3 uA puts xs about 0.23 avdd below vcm} 600 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 2000 0 0 {name=Mrep l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2000 0 0 {name=l207 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1140 1970 0 1 {name=l208 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1140 2030 0 1 {name=l209 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 1140 2000 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {replica of Mcas: idac sits near xs at every corner} 1160 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2000 0 0 {name=Mrp l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 2000 0 0 {name=l211 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 1700 1970 0 1 {name=l212 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1700 2030 0 1 {name=l213 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1700 2000 0 1 {name=l214 sig_type=std_logic lab=avdd}
+T {1 uA into the replica} 1720 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 2000 0 0 {name=Ccas model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1970 0 0 {name=l215 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2240 2030 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {1 pF: takes the Mcas gate kicks at the turns} 2280 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 2000 0 0 {name=Wxs model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2800 1970 0 0 {name=l217 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 2800 2030 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3360 2000 0 0 {name=Wvcas model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3360 1970 0 0 {name=l219 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3360 2030 0 0 {name=l220 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=avdd}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=vbn}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=vexp}
 C {iopin.sym} -400 -520 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -400 -500 0 0 {name=p5 lab=ibp}
+C {opin.sym} -400 -480 0 0 {name=p6 lab=vcas}

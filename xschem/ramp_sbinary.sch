@@ -8,62 +8,62 @@ T {========================================================
 ramp_sbinary.sch   steered binary DAC cells, 8 to 1 LSB
 ========================================================} -400 -820 0 0 0.3 0.3 {}
 T {Binary current sources} -60 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Msrc3 l=5u w=6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Msrc3 l=10u w=2.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=ds3}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {8 LSB, 8 fingers of the unit's 0.75 um} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=Msrc2 l=5u w=3u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8 LSB, two of the unit's fingers} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=Msrc2 l=10u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 0 0 0 {name=l5 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 580 -30 0 1 {name=l6 sig_type=std_logic lab=ds2}
 C {lab_pin.sym} 580 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {4 LSB, 4 fingers of the unit's 0.75 um} 600 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=Msrc1 l=5u w=1.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 LSB, one of the unit's fingers} 600 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=Msrc1 l=20u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 0 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1140 -30 0 1 {name=l10 sig_type=std_logic lab=ds1}
 C {lab_pin.sym} 1140 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {2 LSB, 2 fingers of the unit's 0.75 um} 1160 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=Msrc0 l=5u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 LSB, a finger at twice the length, within a few % (0.01% of a code)} 1160 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=Msrc0 l=40u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 0 0 0 {name=l13 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 -30 0 1 {name=l14 sig_type=std_logic lab=ds0}
 C {lab_pin.sym} 1700 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {1 LSB, 1 fingers of the unit's 0.75 um} 1720 -70 0 0 0.2 0.2 {}
+T {1 LSB, a finger at four times the length} 1720 -70 0 0 0.2 0.2 {}
 T {Steering pairs} -60 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mon3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mon3 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l17 sig_type=std_logic lab=lsb3}
 C {lab_pin.sym} 20 570 0 1 {name=l18 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 20 630 0 1 {name=l19 sig_type=std_logic lab=ds3}
 C {lab_pin.sym} 20 600 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {unit's switch current density} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=Moff3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=Moff3 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 600 0 0 {name=l21 sig_type=std_logic lab=lsb3b}
 C {lab_pin.sym} 580 570 0 1 {name=l22 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 580 630 0 1 {name=l23 sig_type=std_logic lab=ds3}
 C {lab_pin.sym} 580 600 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {copy of its Mon} 600 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 600 0 0 {name=Mon2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 600 0 0 {name=Mon2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 600 0 0 {name=l25 sig_type=std_logic lab=lsb2}
 C {lab_pin.sym} 1140 570 0 1 {name=l26 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 1140 630 0 1 {name=l27 sig_type=std_logic lab=ds2}
 C {lab_pin.sym} 1140 600 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {unit's switch current density} 1160 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=Moff2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum width} 1160 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=Moff2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 600 0 0 {name=l29 sig_type=std_logic lab=lsb2b}
 C {lab_pin.sym} 1700 570 0 1 {name=l30 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1700 630 0 1 {name=l31 sig_type=std_logic lab=ds2}
 C {lab_pin.sym} 1700 600 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {copy of its Mon} 1720 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=Mon1 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=Mon1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 600 0 0 {name=l33 sig_type=std_logic lab=lsb1}
 C {lab_pin.sym} 2260 570 0 1 {name=l34 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 2260 630 0 1 {name=l35 sig_type=std_logic lab=ds1}
 C {lab_pin.sym} 2260 600 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {unit's switch current density} 2280 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=Moff1 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum width} 2280 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=Moff1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 600 0 0 {name=l37 sig_type=std_logic lab=lsb1b}
 C {lab_pin.sym} 2820 570 0 1 {name=l38 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 2820 630 0 1 {name=l39 sig_type=std_logic lab=ds1}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 3340 600 0 0 {name=l41 sig_type=std_logic lab=lsb0}
 C {lab_pin.sym} 3380 570 0 1 {name=l42 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 3380 630 0 1 {name=l43 sig_type=std_logic lab=ds0}
 C {lab_pin.sym} 3380 600 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {minimum width, close to the unit's density} 3400 530 0 0 0.2 0.2 {}
+T {minimum width} 3400 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3920 600 0 0 {name=Moff0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3900 600 0 0 {name=l45 sig_type=std_logic lab=lsb0b}
 C {lab_pin.sym} 3940 570 0 1 {name=l46 sig_type=std_logic lab=dump}

@@ -8,20 +8,20 @@ T {========================================================
 ramp_sunit.sch   steered DAC unit, 16 LSB
 ========================================================} -400 -820 0 0 0.3 0.3 {}
 T {Unit current source} -60 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Msrc l=5u w=12u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Msrc l=10u w=4.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {60 um2 for 0.5% match, 16 fingers of the binary cells' 0.75 um} 40 -70 0 0 0.2 0.2 {}
+T {48 um2, four of the 1.2/10 um fingers that every DAC cell is built from; the length holds the code-to-code current error to 0.02%} 40 -70 0 0 0.2 0.2 {}
 T {Steering pair} -60 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mon l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mon l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l5 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 570 0 1 {name=l6 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 20 630 0 1 {name=l7 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 20 600 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {same current density as the reference's switch, so ds copies its drain} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=Moff l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=Moff l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 600 0 0 {name=l9 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 580 570 0 1 {name=l10 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 580 630 0 1 {name=l11 sig_type=std_logic lab=ds}

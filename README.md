@@ -87,9 +87,10 @@ the attempts. The spur row is missed for the same cause: the balance deck reads 
 period apart for the same vc, and the cycle model with those differences finds the largest spur near the LC
 resonance (0.19 to 0.35 MHz), up to 1.5 dB above the single-frequency fundamental at ff_hot. The differential ramp of the
 architecture, which removes the cause, and its comparator with a precharged chop swap stand as first cuts beside the
-present cells (spice/ramp_diff.spice over ramp_bridge, ramp_cm, ramp_centre, ramp_sunit and ramp_sbinary, and
-xschem/pwmcomp_diff.sch), each on its own bench outside CI and not yet in the analog top. The ramp reads A − B of
-0.52 % at tt and the comparator moves 0.03 to 0.10 fC per chop change (design notes, section 8). The stretch rows are printed by the model bench and
+present cells (spice/ramp_diff.spice over the 10-bit DAC of spice/ramp_dac.spice, ramp_bridge, ramp_cm and
+ramp_centre, and xschem/pwmcomp_diff.sch), on their own benches outside CI and not yet in the analog top. After three
+recorded attempts the ramp reads A − B of −0.14 to +0.08 % on an ideal threshold over the corners and both VIN, and
+joined to its comparator in benches/balance_diff.sp −0.25 % at pwm at tt, against 0.05 % (design notes, section 8). The stretch rows are printed by the model bench and
 gate nothing: the noise-floor rise from 1 to 10 kHz reads 2.1 to 8.9 dB against 3 dB, and the spur suppression
 stays below its 25 dB stretch. The figure below shows the converter bench at tt and 3.3 V from
 the CI run of commit b589a5c, whose converter figures the run above repeats exactly: the soft start from 2.2 µs, the chop from about 6.3 µs and the step to 150 mA at 12 µs.
@@ -124,7 +125,8 @@ Longer runs are make targets outside CI, each writing its log under build/:
 | `make crossed` | the shortest bench of each block at the crossed corners (ss hot, ff cold at 2.7 V, ss with bcs passives, ff with wcs passives), configuration signoff/extra/crossed.toml |
 | `make layout` | draws the ramp core into build/layout/ramp.gds (also part of `make all`); `make ramp-picture` remakes doc/ramp_layout.png |
 | `make restart` | the whole converter on the extracted ramp with en dropped and raised again into a charged output, at tt, ss_cold and ff_hot, configuration signoff/extra/extracted.toml |
-| `make ramp-diff`, `make pwmcomp-diff` | the first cuts of the differential ramp and its comparator on their own benches at tt, ss_cold and ff_hot, configurations signoff/extra/ramp_diff.toml and pwmcomp_diff.toml |
+| `make ramp-diff`, `make pwmcomp-diff` | the first cuts of the differential ramp (its DAC at the operating point, then the ramp) and its comparator on their own benches at tt, ss_cold and ff_hot, configurations signoff/extra/ramp_diff.toml and pwmcomp_diff.toml |
+| `make balance-diff` | A − B at pwm of the differential ramp and its comparator together, at tt, ss_cold and ff_hot and the 49.8 and 50.2 % clock duty, configuration signoff/extra/balance_diff.toml (about 33 CPU minutes a run) |
 | `make extracted` | the converter bench on the extracted ramp at the seven locked points, configuration signoff/extra/extracted.toml (about 55 CPU minutes a run) |
 
 `bash .ci/run` is what continuous integration runs: it installs the packages, builds everything, runs `make test`
