@@ -1223,6 +1223,13 @@ are fixed. The run took 30 minutes less than that of b589a5c on the same
 design, with 154 fewer CPU minutes, although the model bench now costs
 more. The cause was not looked into, and the machine was a fresh one.
 
+A complete .ci/run on a clean clone of commit beab6a2, with the ramp's
+10-bit DAC and the balance deck of the differential core in the tree but
+outside CI, took 62 minutes of wall time and ended SIGNOFF OPEN for
+jaspur.toml and SIGNOFF PASS for ramp.toml. Its open rows read the same figures
+as on 37f952c, and the other figures were not compared. Its CPU time was
+not recorded.
+
 8. Differential ramp
 ====================
 
