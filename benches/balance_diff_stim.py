@@ -88,9 +88,8 @@ def chop_inputs(starts, bits):
 
 
 def dac_drive(starts, periods):
-    """DAC code lines: generated PWL, 500 ohm, kit buffer at vdig.
-
-    This is the only place that knows the code table and the line names."""
+    """DAC code lines of the ramp's own table: generated PWL, 500 ohm, kit
+    buffer at vdig."""
     sources = dac_lines(starts, periods)
     out = []
     for source in sources:

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from ramp_stim import CLOCK_NS, SEED, START_NS, pwl, sequence
+from ramp_stim import CLOCK_NS, SEED, START_NS, pwl, segment_lines, sequence
 
 RUN_AFTER_NS = 2000.0
 
@@ -51,22 +51,8 @@ def run_release(periods):
 
 
 def dac_lines(starts, periods):
-    """Thermometer lines of the switched units and the binary lines, each
-    code set at its cycle start."""
-    def level(n, unit=None, bit=None):
-        extra = CODES[n] - BASE
-        return int((extra >> 4) > unit) if bit is None else (extra >> bit) & 1
-
-    out = []
-    for unit in range(UNITS - 1, -1, -1):
-        events = [(0.0, level(periods[0], unit=unit))]
-        events += [(start, level(n, unit=unit)) for start, n in zip(starts, periods)]
-        out.append(pwl(f"unit{unit}", f"unit{unit}_a", events))
-    for bit in range(3, -1, -1):
-        events = [(0.0, level(periods[0], bit=bit))]
-        events += [(start, level(n, bit=bit)) for start, n in zip(starts, periods)]
-        out.append(pwl(f"lsb{bit}", f"lsb{bit}_a", events))
-    return out
+    """Thermometer lines of the switched units and the binary lines."""
+    return segment_lines(starts, periods, CODES, BASE, UNITS)
 
 
 def lines(periods):

@@ -54,18 +54,18 @@ def lines(periods):
     return out + segment_lines(starts, periods)
 
 
-def segment_lines(starts, periods):
-    """Thermometer and binary DAC lines, each code set at its cycle start."""
-    out = []
-    code = CODES[periods[0]]
-    for unit in range(14, -1, -1):
-        events = [(0.0, int((code >> 4) > unit))]
-        events += [(start, int((CODES[n] >> 4) > unit)) for start, n in zip(starts, periods)]
-        out.append(pwl(f"unit{unit}", f"unit{unit}_a", events))
-    for bit in range(3, -1, -1):
-        events = [(0.0, (code >> bit) & 1)]
-        events += [(start, (CODES[n] >> bit) & 1) for start, n in zip(starts, periods)]
-        out.append(pwl(f"lsb{bit}", f"lsb{bit}_a", events))
+def segment_lines(starts, periods, codes=CODES, base=0, units=15):
+    """Thermometer and binary DAC lines, each code set at its cycle start.
+    The units take (code - base) >> 4, the binary lines its low four bits."""
+    def line(name, level):
+        events = [(0.0, level(periods[0]))]
+        events += [(start, level(n)) for start, n in zip(starts, periods)]
+        return pwl(name, f"{name}_a", events)
+
+    out = [line(f"unit{unit}", lambda n, unit=unit: int((codes[n] - base) >> 4 > unit))
+           for unit in range(units - 1, -1, -1)]
+    out += [line(f"lsb{bit}", lambda n, bit=bit: ((codes[n] - base) >> bit) & 1)
+            for bit in range(3, -1, -1)]
     return out
 
 
