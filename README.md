@@ -90,7 +90,8 @@ architecture, which removes the cause, and its comparator with a precharged chop
 present cells (spice/ramp_diff.spice over the 10-bit DAC of spice/ramp_dac.spice, ramp_bridge, ramp_cm and
 ramp_centre, and xschem/pwmcomp_diff.sch), on their own benches outside CI and not yet in the analog top. After three
 recorded attempts the ramp reads A − B of −0.14 to +0.08 % on an ideal threshold over the corners and both VIN, and
-joined to its comparator in benches/balance_diff.sp −0.25 % at pwm at tt, against 0.05 % (design notes, section 8). The stretch rows are printed by the model bench and
+joined to its comparator in benches/balance_diff.sp −0.25 % at pwm at tt, against 0.05 % (schematic, signoff sim runs of commit
+beab6a2 recorded in the design notes, sections 8.4 and 8.6). The stretch rows are printed by the model bench and
 gate nothing: the noise-floor rise from 1 to 10 kHz reads 2.1 to 8.9 dB against 3 dB, and the spur suppression
 stays below its 25 dB stretch. The figure below shows the converter bench at tt and 3.3 V from
 the CI run of commit b589a5c, whose converter figures the run above repeats exactly: the soft start from 2.2 µs, the chop from about 6.3 µs and the step to 150 mA at 12 µs.
