@@ -9,10 +9,10 @@ PYTHON    ?= python3
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test clean sequencer-bench crossed restart layout ramp-picture \
+.PHONY: all deps netlist ramp-netlist rtl sim test clean sequencer-bench crossed restart layout \
         ramp-diff pwmcomp-diff balance-diff
 
-all: netlist rtl layout
+all: netlist rtl ramp-netlist
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -127,8 +127,27 @@ balance-diff: all
 	    --at duty=0.498,0.502 -j 6 --out build/balance_diff 2>&1 | tee build/balance_diff.log
 
 # ----------------------------------------------------------------------------
-# Ramp generator layout, drawn through Magic
+# Differential ramp as one netlist, for signoff/ramp.toml
 # ----------------------------------------------------------------------------
+
+# The hand-written level, its DAC and their leaves, with the estimated wire
+# loads, until the core is drawn.
+RAMP_DIFF_LEAVES := $(patsubst %,build/xschem/%.spice,ramp_ref ramp_sbase ramp_sunit ramp_sbinary \
+                    ramp_bridge ramp_cm ramp_centre lvlshift)
+
+ramp-netlist: build/spice/ramp_diff.spice
+
+build/spice/ramp_diff.spice: spice/ramp_diff.spice spice/ramp_dac.spice $(RAMP_DIFF_LEAVES)
+	@mkdir -p $(@D)
+	cat spice/ramp_diff.spice spice/ramp_dac.spice $(RAMP_DIFF_LEAVES) > $@.tmp
+	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Single-ended ramp layout, drawn through Magic, outside CI
+# ----------------------------------------------------------------------------
+
+# The analog top no longer instances this core; the script is where the
+# differential core's layout is to be drawn.
 
 RAMP_LEAVES := $(patsubst %,build/xschem/%.spice,ramp_ref ramp_unit ramp_binary ramp_steer ramp_vcen)
 
@@ -143,6 +162,3 @@ build/spice/ramp.spice: spice/ramp.spice $(RAMP_LEAVES)
 	grep -vi ' cparasitic ' spice/ramp.spice > $@.tmp
 	cat $(RAMP_LEAVES) >> $@.tmp
 	mv $@.tmp $@
-
-ramp-picture: build/layout/ramp.gds
-	$(PYTHON) layout/ramp_layout.py --png build/layout/ramp.gds doc/ramp_layout.png

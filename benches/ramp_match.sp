@@ -20,6 +20,9 @@ Cvdig vdig 0 200p
 
 * The comparator load runs from its own rail, so i(vbat) is the ramp's alone.
 Vaux  aux  0 pwl(0 0 {trise} {vdd})
+* signoff/ramp.toml does not list the bias cell, so the deck brings its netlist;
+* where the configuration lists it, signoff drops this copy.
+.include $ROOT/build/xschem/bias.spice
 Iibias aux ibias 10u
 xbias avdd 0 ibias ibp aux ibp_comp bias
 

@@ -133,9 +133,11 @@ schematic or an extracted layout.
    * - Whole-circuit runs at tt 3.6 V on the differential top stop in
        timestep too small (3e-22 s), at xdut.xramp.vcm or at a kit buffer
        of the sequencer's outputs (section 9.6)
-     - Not found. Every stop so far is at tt 3.6 V, on both solvers, and
-       the ramp alone at tt 3.6 V runs to its end.
-     - None yet. The rows stand in signoff/pending with the stopped runs.
+     - The integration settings: gear with a 0.25 ns step limit. The
+       ramp alone at tt 3.6 V runs to its end.
+     - The converter and start-up decks integrate by the trapezoidal rule
+       with a 0.2 ns step limit, and run to their end at tt 3.6 V
+       (section 9.7).
 
 2. Spur model findings
 ======================
@@ -2238,13 +2240,12 @@ stood in signoff/pending. The table gives its figures.
 
 With the differential core the ripple row is met at every point (5.4 to
 9.1 mV against 10 mV, where the single-ended top read up to 23.8 mV), and
-the model, taking the balance deck's amplitudes and A - B per N, finds the
-spur row met at every point that ran (20.78 to 22.09 dB). The A - B rows
-stay missed by a factor of three to four. The converter bench's closed-loop
-A/B duty difference reads -1.7 to -2.0 % at every point, far more than the
-open-loop -0.14 to -0.21 % of the balance deck, and a mean of r of about
-+8 mV (section 9.4) would account for it, since r offset by m moves A - B by
--2m/Vpp. Phase margins are 57.06 to 65.00 deg at the 12 points, efficiency
+the model, taking the balance deck's amplitudes and A - B per N, reads
+20.78 to 22.09 dB at every point that ran. That figure holds only for the
+balance deck's open-loop A - B: the converter bench's closed-loop A/B duty
+difference reads -1.7 to -2.0 % at every point, far more than the open-loop
+-0.14 to -0.21 % of the balance deck, and its cause is not found. The A - B
+rows stay missed by a factor of three to four. Phase margins are 57.06 to 65.00 deg at the 12 points, efficiency
 83.1 % and the controller current 0.688 mA at tt 3.3 V, and the ramp rows
 read 0.041 to 0.254 % at the six points and 0.096 to 0.166 % over the 20
 mismatch samples. A converter run of 20 us cost about 35 minutes of wall
@@ -2274,3 +2275,67 @@ KLU run of section 9.5. The run took 89 minutes of wall time and 636 CPU
 minutes on 8 cores and ended SIGNOFF FAIL for jaspur.toml only on the four
 rows of the stopped runs, which now stand in signoff/pending, and SIGNOFF
 PASS for ramp.toml; every planted fault was caught.
+
+9.7 Trapezoidal rule for the whole-circuit decks, the ramp configuration
+------------------------------------------------------------------------
+
+The converter and start-up decks at tt 3.6 V, which stopped in timestep too
+small with gear and a 0.25 ns step limit (section 9.6), were run with the
+trapezoidal rule and a 0.2 ns step limit (signoff sim, schematic, one run
+each beside three others):
+
+.. list-table:: tt 3.6 V, trapezoidal rule, 0.2 ns step limit, schematic
+   :header-rows: 1
+
+   * - Deck
+     - Figures
+     - CPU s
+     - Points
+   * - converter, 20 us
+     - regulation 0.436 %, ripple 8.67 mV (3 us window), load step
+       23.9 mV, closed-loop A/B duty -1.81 %
+     - 2,189
+     - 149,893
+   * - start-up, 15 us
+     - peak 1.493 V, end 1.491 V
+     - 1,442
+     - 107,567
+
+Both ran to their end, with fewer points than the 176,000 of a 20 us
+converter run with gear (section 9.5), so both decks now integrate this way.
+The power and restart decks keep gear: their runs have not stopped.
+
+signoff/ramp.toml now judges ramp_diff, the cell that the analog top
+instances, from build/spice/ramp_diff.spice (the hand-written level, its DAC
+and their leaves with estimated wire loads). It has no layout, so both ramp
+rows fail there and stand in signoff/pending; on the schematic (signoff run
+of ramp.toml, sparse solver) they read 0.045 to 0.267 % at the six points
+and 0.065 to 0.170 % over the 20 fixed-seed samples, against 5 %. The
+single-ended core's layout, its planted fault and its picture left the
+configuration, the build and the documents.
+
+The spur row's figure from the model bench holds only for the balance
+deck's open-loop A - B. The nominal cycle model at tt 3.3 V (nominal ramp
+and network, 150 mA, model/figures.py's spur reading), with an A - B pulse
+width offset on every N as a share of its period, reads:
+
+.. list-table:: nominal cycle model, tt 3.3 V
+   :header-rows: 1
+
+   * - A - B width
+     - Spur suppression
+   * - 0
+     - 20.62 dB
+   * - -1.0 %
+     - 9.57 dB
+   * - -2.0 %
+     - 3.50 dB
+   * - -2.5 %
+     - 1.55 dB
+
+A width offset of -1.0 % already takes the row to 9.57 dB, and the
+converter bench's closed-loop A/B duty difference reads -1.7 to -2.0 %, so
+the row is missed on the circuit as it is (signoff/pending,
+spur_closed_loop). The model bench does not yet take the closed-loop
+figure.
+
