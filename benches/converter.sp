@@ -29,9 +29,7 @@ cref  vref_in  0 10p
 
 iload vout 0 pwl(0 0 {t_ref} 0 {t_ref + t_soft} 20m {t_step} 20m {t_step + 10n} 150m)
 
-* Trapezoidal integration with a 0.2 ns step limit: gear with 0.25 ns stopped
-* in timestep too small at the ramp's common-mode node at tt 3.6 V.
-.options method=trap xtrtol=7 itl4=100
+.options method=gear xtrtol=7 itl4=100
 
 .csparam t_step_cs = {t_step}
 .csparam t_stop_cs = {t_stop}
@@ -40,7 +38,7 @@ iload vout 0 pwl(0 0 {t_ref} 0 {t_ref + t_soft} 20m {t_step} 20m {t_step + 10n} 
 save v(vout) v(sw) v(upa) v(chop) v(xdut.pwm)
 * PSP103 is evaluated at the last iterate after a rejected step, so a step
 * longer than 0.25 ns that lands on a regenerative edge can end in a NaN.
-tran 1n $&t_stop_cs 0 0.2n uic
+tran 1n $&t_stop_cs 0 0.25n uic
 
 * settled 20 mA window just before the step, with its settling slope
 let t20a = t_step_cs - 1.5u

@@ -25,15 +25,13 @@ cref  vref_in  0 10p
 
 rload vout 0 75
 
-* Trapezoidal integration with a 0.2 ns step limit: gear with 0.25 ns stopped
-* in timestep too small at the ramp's common-mode node at tt 3.6 V.
-.options method=trap xtrtol=7 itl4=100
+.options method=gear xtrtol=7 itl4=100
 
 .csparam t_stop_cs = {t_stop}
 
 .control
 save v(vout)
-tran 1n $&t_stop_cs 0 0.2n uic
+tran 1n $&t_stop_cs 0 0.25n uic
 let tea = t_stop_cs - 0.5u
 meas tran vout_peak max v(vout)
 meas tran vout_end avg v(vout) from=$&tea to=$&t_stop_cs

@@ -133,11 +133,12 @@ schematic or an extracted layout.
    * - Whole-circuit runs at tt 3.6 V on the differential top stop in
        timestep too small (3e-22 s), at xdut.xramp.vcm or at a kit buffer
        of the sequencer's outputs (section 9.6)
-     - The integration settings: gear with a 0.25 ns step limit. The
-       ramp alone at tt 3.6 V runs to its end.
-     - The converter and start-up decks integrate by the trapezoidal rule
-       with a 0.2 ns step limit, and run to their end at tt 3.6 V
-       (section 9.7).
+     - Not found. The stops move with the integration settings: with gear
+       and a 0.25 ns step limit they are at tt 3.6 V, with the trapezoidal
+       rule and 0.2 ns at tt 3.3 V, ss_cold 3.6 V and ff_hot 3.6 V, also at
+       driver nodes (section 9.7). The ramp alone runs to its end.
+     - None yet. The decks keep gear and 0.25 ns; the rows stand in
+       signoff/pending with the stopped runs.
 
 2. Spur model findings
 ======================
@@ -2279,7 +2280,7 @@ PASS for ramp.toml; every planted fault was caught.
 9.7 Trapezoidal rule for the whole-circuit decks, the ramp configuration
 ------------------------------------------------------------------------
 
-The converter and start-up decks at tt 3.6 V, which stopped in timestep too
+The converter and start-up decks at tt 3.6 V, which stop in timestep too
 small with gear and a 0.25 ns step limit (section 9.6), were run with the
 trapezoidal rule and a 0.2 ns step limit (signoff sim, schematic, one run
 each beside three others):
@@ -2301,9 +2302,17 @@ each beside three others):
      - 1,442
      - 107,567
 
-Both ran to their end, with fewer points than the 176,000 of a 20 us
-converter run with gear (section 9.5), so both decks now integrate this way.
-The power and restart decks keep gear: their runs have not stopped.
+Both ran to their end there, so .ci/run was started on a clean clone with
+both decks on these settings. It stopped four other runs in timestep too
+small (2.5e-22 s): the converter at tt 3.3 V at 4.48 us (xdut.xdrv.ab), at
+ff_hot 3.6 V at 3.78 us (xdut.xdrv.a1) and at ss_cold 3.6 V at 6.64 us
+(xdut.xramp.vcm), and the start-up run at ss_cold 3.6 V at 11.40 us
+(xdut.xramp.vcm). The converter runs that ended read regulation 0.18 to
+0.63 % and ripple 5.6 to 5.9 mV at 2.7 V. The CI run was stopped there and
+the decks went back to gear and 0.25 ns, with which only the two runs at
+tt 3.6 V stop. So the stops move with the step control and are not removed
+by it; their cause is still not found, and the four rows at tt 3.6 V stay
+in signoff/pending.
 
 signoff/ramp.toml now judges ramp_diff, the cell that the analog top
 instances, from build/spice/ramp_diff.spice (the hand-written level, its DAC
