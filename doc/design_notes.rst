@@ -2321,7 +2321,10 @@ rows fail there and stand in signoff/pending; on the schematic (signoff run
 of ramp.toml, sparse solver) they read 0.045 to 0.267 % at the six points
 and 0.065 to 0.170 % over the 20 fixed-seed samples, against 5 %. The
 single-ended core's layout, its planted fault and its picture left the
-configuration, the build and the documents.
+configuration, the build and the documents. The same bench in jaspur.toml
+reads 0.041 to 0.254 % and 0.096 to 0.166 %: there signoff simulates the
+stimulus's kit buffers from their schematic, and in ramp.toml from their
+drawn cells with wiring capacitance.
 
 The spur row's figure from the model bench holds only for the balance
 deck's open-loop A - B. The nominal cycle model at tt 3.3 V (nominal ramp
@@ -2347,4 +2350,12 @@ converter bench's closed-loop A/B duty difference reads -1.7 to -2.0 %, so
 the row is missed on the circuit as it is (signoff/pending,
 spur_closed_loop). The model bench does not yet take the closed-loop
 figure.
+
+.ci/run on a clean clone of commit 000281e (gear and 0.25 ns again) took
+91 minutes of wall time and 631 CPU minutes on 8 cores and ended SIGNOFF
+OPEN for both configurations. The converter and start-up runs at tt 3.6 V
+stopped as in section 9.6, at 12.04 and 9.72 us, and every other run
+reached its end; the model bench read 20.62 to 21.95 dB, A - B of 0.146 to
+0.221 % at the worst level and 0.248 to 0.395 % at the worst N; both planted
+faults were caught and make test passed (150).
 
