@@ -89,7 +89,8 @@ percent elsewhere.
 | ramp layout DRC, LVS | 0 errors, match | no layout of ramp_diff | signoff/ramp.toml | not met for the shipped ramp, which is not drawn (pending ramp_drawn) |
 
 Over a 3 µs window at 150 mA the ripple is within its limit at every point that ran; over an 8 µs window it
-misses 10 mV at tt 3.6 V, ff_hot 3.6 V and ss 125 °C 2.7 V. Every whole-circuit run that stops on the new top
+misses 10 mV at tt 3.6 V, ff_hot 3.6 V and ss 125 °C 2.7 V, a reading from a run outside the project's benches that no project run has
+repeated yet. Every whole-circuit run that stops on the new top
 stops in timestep too small; with gear and a 0.25 ns step limit these are the converter and start-up runs at
 tt 3.6 V, and the trapezoidal rule with a 0.2 ns step limit moved the stops to other points (design notes,
 sections 9.6 and 9.7). The cause is not found. The balance deck still reads A and B pulses 0.14 to 0.21 % of the period apart for the same vc, three to four times
